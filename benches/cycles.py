@@ -1,0 +1,165 @@
+import math
+
+import numpy
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = numpy.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path} has no time column")
+    if rows.shape[0] < 3 or rows.shape[1] != len(header):
+        raise MeasureError(f"{path} holds {rows.shape[0]} rows of {rows.shape[1]} columns for {len(header)} names")
+    if not numpy.all(numpy.isfinite(rows)) or numpy.any(numpy.diff(rows[:, 0]) <= 0):
+        raise MeasureError(f"{path} holds a value that is not a number, or time that does not rise")
+    table = {"time": rows[:, 0]}
+    lower = [name.lower() for name in header]
+    for name in names:
+        if name.lower() not in lower:
+            raise MeasureError(f"{path} has no column {name}")
+        table[name] = rows[:, lower.index(name.lower())]
+    return table
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which the signal passes the level in one direction, interpolated."""
+    above = signal >= level
+    if rising:
+        index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    left, right = signal[index], signal[index + 1]
+    return time[index] + (level - left) / (right - left) * (time[index + 1] - time[index])
+
+
+def integral(time, signal, start, stop):
+    """Trapezoidal integral of a sampled signal from start to stop."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    points = numpy.concatenate(([start], time[inside], [stop]))
+    values = numpy.interp(points, time, signal)
+    return float(numpy.sum(0.5 * (values[1:] + values[:-1]) * numpy.diff(points)))
+
+
+def value_at(time, signal, moment):
+    return float(numpy.interp(moment, time, signal))
+
+
+def cycle_edges(time, differential):
+    """Rising zero crossings of the tank voltage, one at the start of each whole cycle."""
+    edges = crossings(time, differential, 0.0, rising=True)
+    if len(edges) < 2:
+        raise MeasureError("the tank voltage crosses zero upward fewer than twice")
+    return edges
+
+
+def settled_window(edges, means, drift_limit, length, opens=0.0):
+    """First run of length cycles that opens after opens, once the mean rail moves less than drift_limit in a cycle."""
+    for index in range(1, len(means)):
+        if edges[index] < opens:
+            continue
+        if abs(means[index] - means[index - 1]) < drift_limit:
+            if index + length > len(means):
+                break
+            return index, index + length
+    raise MeasureError(f"the rail never settles to {drift_limit * 1e3:g} mV a cycle with {length} cycles left to measure")
+
+
+def split_charge(time, current, start, stop):
+    """Charge carried forward (current above zero) and back (below zero) between start and stop."""
+    forward = integral(time, numpy.maximum(current, 0.0), start, stop)
+    reverse = integral(time, numpy.maximum(-current, 0.0), start, stop)
+    return forward, reverse
+
+
+def pulses(time, gate, level, start, stop):
+    """On-pulses of a pmos gate: falling passes of the level between start and stop."""
+    falls = crossings(time, gate, level, rising=False)
+    return int(numpy.count_nonzero((falls >= start) & (falls < stop)))
+
+
+def farthest_from_one(counts):
+    """The pulse count that departs most from one; the larger where two depart equally."""
+    if not counts:
+        raise MeasureError("no pulse counts")
+    return max(counts, key=lambda count: (abs(count - 1), count))
+
+
+def efficiency(table, load_ohm, capacitance, supply, drift_limit=1e-3, length=10, tolerance=0.02):
+    """Figures of a precharged rectifier run: efficiency, reverse charge, pulses and the state at turn-off."""
+    time = table["time"]
+    rail = table["vout"]
+    differential = table["ac1"] - table["ac2"]
+    edges = cycle_edges(time, differential)
+    means = [integral(time, rail, a, b) / (b - a) for a, b in zip(edges[:-1], edges[1:])]
+    ready = crossings(time, table["ready"] - 0.5 * rail, 0.0, rising=True)
+    if table["ready"][0] < 0.5 * rail[0] and not len(ready):
+        raise MeasureError("ready never rises")
+    ready_time = ready[0] if table["ready"][0] < 0.5 * rail[0] else time[0]
+    first, last = settled_window(edges, means, drift_limit, length, opens=ready_time)
+    start, stop = edges[first], edges[last]
+    window_rail = integral(time, rail, start, stop) / (stop - start)
+    if abs(window_rail - supply) > tolerance * supply:
+        raise MeasureError(f"the window's mean rail {window_rail:.4f} V lies more than {tolerance:.0%} from {supply:g} V")
+
+    delivered = integral(time, rail * rail / load_ohm, start, stop)
+    stored = 0.5 * capacitance * (value_at(time, rail, stop) ** 2 - value_at(time, rail, start) ** 2)
+    taken = integral(time, differential * table["input_current"], start, stop)
+    if taken <= 0:
+        raise MeasureError("the pickup delivers no power in the window")
+
+    reverse_worst, counts = 0.0, []
+    for a, b in zip(edges[first:last], edges[first + 1:last + 1]):
+        forward, reverse = 0.0, 0.0
+        for side in ("1", "2"):
+            more, back = split_charge(time, table["drain" + side], a, b)
+            forward, reverse = forward + more, reverse + back
+            counts.append(pulses(time, table["gate" + side], 0.5 * supply, a, b))
+        if forward <= 0:
+            raise MeasureError(f"no forward charge in the cycle from {a * 1e6:.3f} us")
+        reverse_worst = max(reverse_worst, reverse / forward)
+
+    turn_off_current, drop_after, slopes = [], [], []
+    for side, other in (("1", "2"), ("2", "1")):
+        rises = crossings(time, table["gate" + side], 0.5 * supply, rising=True)
+        for moment in rises[(rises >= start) & (rises < stop)]:
+            turn_off_current.append(value_at(time, table["drain" + side], moment))
+            slopes.append(abs(value_at(time, table["coil_voltage"], moment)) / table["inductance"])
+            following = edges[edges > moment]
+            end = min(following[0] if len(following) else stop, moment + 0.5e-6)
+            inside = (time >= moment) & (time <= end)
+            drop = table["ac" + side][inside] - rail[inside]
+            drop_after.append(float(drop.max()) if drop.size else value_at(time, table["ac" + side] - rail, moment))
+    if not turn_off_current:
+        raise MeasureError("no pmos turns off in the window")
+
+    return {
+        "eff_pct": 100.0 * (delivered + stored) / taken,
+        "reverse_pct": 100.0 * reverse_worst,
+        "pulses_per_cycle": farthest_from_one(counts),
+        "rail_v": window_rail,
+        "drift_mv": 1e3 * (means[last - 1] - means[first]) / (length - 1),
+        "window_us": 1e6 * start,
+        "ready_us": 1e6 * ready_time,
+        "pout_mw": 1e3 * (delivered + stored) / (stop - start),
+        "pin_mw": 1e3 * taken / (stop - start),
+        "off_current_ma": 1e3 * max(turn_off_current),
+        "drop_after_mv": 1e3 * max(drop_after),
+        "slope_ma_ns": 1e-6 * float(numpy.mean(slopes)),
+    }
+
+
+def check_number(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not a number")
+    return value

@@ -1,0 +1,62 @@
+active diode delay, input crossing to 50% of the power gate
+
+* rail, with its decoupling
+vsupply supply 0 pwl(0 0 2u {vdd})
+rsupply supply rail 0.5
+cdecouple rail 0 10n
+
+* bias block, spare outputs loaded like a comparator input
+xbias rail 0 ibias ibias2 ibias3 ready bias
+xload2 ibias2 ibias2 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload3 ibias3 ibias3 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+rhold hold 0 10k
+
+* core and its gate load
+* drain on the rail: at both edges sense is within Von of the rail, so the gate charge is the same
+* and the channel does not clamp the ramp of sense
+xdut sense other rail rail 0 ibias ready hold gate active_diode
+xpower rail gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=5000 l=0.5 nf=50 ad=1450 as=1450 pd=10058 ps=10058
+
+* pickup nodes
+* slow ramp at 20 mV/us; then the tank's rise of 10 V/us into the turn-on crossing, and the
+* drop Ron dI/dt = 1.3 ohm x vdd/4.7 uH into the turn-off crossing; sense drops to 0 to re-arm
+.param tstart=20u slow=20e3 rise=10e6 fall={1.3*vdd/4.7u}
+.param t1={tstart+0.3u} t2={t1+0.3/slow} t3={t2+0.3/slow} t4={t3+0.3u} t5={t4+1u}
+.param t6={t5+0.3u} t7={t6+0.3/rise} t8={t7+200n} t9={t8+0.3/fall} t10={t9+0.3u}
+vsense sensein 0 pwl(0 0 {tstart} 0 {t1} {vdd-0.05} {t2} {vdd+0.25} {t3} {vdd-0.05} {t4} 0
++ {t5} 0 {t6} {vdd-0.05} {t7} {vdd+0.25} {t8} {vdd+0.25} {t9} {vdd-0.05} {t10} 0)
+rsense sensein sense 10
+vother otherin 0 pwl(0 0 2u {vdd} {tstart} {vdd} {t1} 0 {t3} 0 {t4} {vdd}
++ {t5} {vdd} {t6} 0 {t9} 0 {t10} {vdd})
+rother otherin other 10
+
+.csparam vhalf={vdd/2} tready={tstart} tfast={t5} tend={t10}
+
+.control
+save v(rail) v(sense) v(gate) v(ready)
+tran 0.5n $&tend uic
+let vd = v(sense) - v(rail)
+
+meas tran readyv find v(ready) at=tready
+if readyv lt vhalf
+  echo Error: ready is low when the stimulus starts
+  quit 1
+end
+
+meas tran von find vd when v(gate)=vhalf fall=1 td=tready
+meas tran voff find vd when v(gate)=vhalf rise=1 td=tready
+let von_mv = 1000*von
+let voff_mv = 1000*voff
+print von_mv voff_mv
+
+meas tran crosson when vd=von rise=1 td=tfast
+meas tran gateon when v(gate)=vhalf fall=1 td=tfast
+meas tran crossoff when vd=voff fall=1 td=tfast
+meas tran gateoff when v(gate)=vhalf rise=1 td=tfast
+let delay_on_ns = 1e9*(gateon - crosson)
+let delay_off_ns = 1e9*(gateoff - crossoff)
+let delay_ns = max(delay_on_ns, delay_off_ns)
+print delay_on_ns delay_off_ns delay_ns
+.endc
+
+.end

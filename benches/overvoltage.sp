@@ -1,0 +1,29 @@
+rail peak at twice the strong drive, 1 mA
+.include cells/rectifier.spice
+.include tests/cases/pickup.spice
+.include tests/cases/drives.spice
+
+* pickup ramped from zero over 2 us
+xpickup pick1 ac2 pickup amplitude={2 * strong_drive} ramp=2u
+vprobe pick1 ac1 0
+xdut ac1 ac2 vout 0 vref rectifier
+xpnp ac1 ac2 vout 0 drain_pnp
+xload vout 0 output_load point=3.6 current=1m
+
+vreference reference 0 {vref}
+rreference reference vref 10k
+
+.control
+save v(vout) v(xdut.short_gate) v(xdut.hold)
+tran 1n 120u 0 5n
+
+* shorting must start and release once
+let shorting = v(xdut.short_gate) - 0.5 * v(vout)
+meas tran short_on when shorting=0 rise=1
+meas tran short_off when shorting=0 fall=1
+meas tran peak_v max v(vout) from=0 to=short_off
+let short_on_us = short_on * 1e6
+let short_off_us = short_off * 1e6
+print peak_v short_on_us short_off_us
+.endc
+.end

@@ -1,0 +1,89 @@
+.subckt bias vdd vss ibias1 ibias2 ibias3 ready
+
+* loop mirror
+* 2.5 uA each at 1.3 V source-gate, long for matching and output resistance
+xmp_left gate_n gate_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp_right gate_p gate_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* beta multiplier
+* unit 8/8 at 2.5 uA, 1.0 V gate, four units against one, sized for 2.5% reference sigma
+xmn_diode gate_n gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_wide1 gate_p gate_n source vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_wide2 gate_p gate_n source vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_wide3 gate_p gate_n source vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_wide4 gate_p gate_n source vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* about 78 kohm, sets 2.5 uA a unit at tt
+xr_loop source vss vss sky130_fd_pr__res_high_po w=0.69 l=78
+
+* reference outputs
+* two units a pin, 5 uA
+xmn_out1a ibias1 gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_out1b ibias1 gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_out2a ibias2 gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_out2b ibias2 gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_out3a ibias3 gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_out3b ibias3 gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* rail divider
+* 250 kohm units, 1.5 uA at 3.3 V; the tap is half the rail until ready and 5/9 after
+xr_top1 vdd top1 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_top2 top1 top2 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_top3 top2 top3 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_top4 top3 tap vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_bottom1 tap bottom1 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_bottom2 bottom1 bottom2 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_bottom3 bottom2 bottom3 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_bottom4 bottom3 hysteresis vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_hysteresis hysteresis vss vss sky130_fd_pr__res_high_po w=0.35 l=250
+xmn_hysteresis hysteresis ready_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* start-up
+* two 0.42/20 in series, 0.8 uA at 3.3 V
+xmp_start_pull1 start_pull vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp_start_pull2 start vss start_pull vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* one unit, sinks 2.5 uA once the loop runs
+xmn_start_sense start gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_start gate_p start gate_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* rail detector
+* quarter-unit replica of the diode, trips where the tap reaches the loop gate voltage
+xmp_rail rail_low gate_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_rail rail_low tap vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* current detector
+* 1.3 uA into 1.25 Mohm, 1.7 V at full current at tt and 1.1 V at ss_cold
+xmp_level level gate_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr_level1 level level1 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_level2 level1 level2 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_level3 level2 level3 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_level4 level3 level4 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_level5 level4 vss vss sky130_fd_pr__res_high_po w=0.35 l=250
+xmp_low_pull1 low_pull vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp_low_pull2 current_low vss low_pull vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* wide, so that its threshold sits well below the ss_cold level
+xmn_current current_low level vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ready logic
+* long nor pullups keep ready low while its inputs are still undefined at low rail
+xmp_nor1 nor_mid rail_low vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_nor2 ready_raw current_low nor_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_nor1 ready_raw rail_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_nor2 ready_raw current_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_inv1 ready_b ready_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_inv1 ready_b ready_raw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output, tens of fF
+xmp_inv2 ready ready_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_inv2 ready ready_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire loads
+cw_gate_p gate_p vss 3f
+cw_gate_n gate_n vss 3f
+cw_source source vss 2f
+cw_tap tap vss 2f
+cw_start start vss 1f
+cw_rail_low rail_low vss 1f
+cw_level level vss 2f
+cw_current_low current_low vss 1f
+cw_ready_raw ready_raw vss 1f
+cw_ready_b ready_b vss 1f
+.ends
