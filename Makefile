@@ -30,7 +30,7 @@ drives:
 	  signoff sim signoff/adsr.toml efficiency --corner $${point%-*} --at vdd=$${point#*-} \
 	    --out build/drives/$$point -j 1 > /dev/null 2>&1 || true; \
 	done
-	$(PYTHON) scripts/find_drives.py build/drives tests/cases/drives.spice --jobs 4
+	$(PYTHON) scripts/find_drives.py build/drives tests/cases/drives.spice --jobs $(JOBS)
 
 clean:
 	rm -rf build

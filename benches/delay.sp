@@ -12,10 +12,14 @@ xload3 ibias3 ibias3 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 nf=1 ad=2.32
 rhold hold 0 10k
 
 * core and its gate load
-* drain on the rail: at both edges sense is within Von of the rail, so the gate charge is the same
-* and the channel does not clamp the ramp of sense
+* the power pmos as in the bridge, with its drain on the rail: at both edges sense is within Von
+* of the rail, so the gate charge is the same, and the channel does not clamp the ramp of sense
 xdut sense other rail rail 0 ibias ready hold gate active_diode
-xpower rail gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=5000 l=0.5 nf=50 ad=1450 as=1450 pd=10058 ps=10058
+xpowera rail gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
+xpowerb rail gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
+xpowerc rail gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
+xpowerd rail gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
+xpowere rail gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
 
 * pickup nodes
 * slow ramp at 20 mV/us; then the tank's rise of 10 V/us into the turn-on crossing, and the

@@ -21,7 +21,7 @@ rreference reference vref 10k
 save v(vout)
 
 * weak drive, 250 ohm
-tran 0.5n 40u 0 2n
+tran 0.5n 40u 0 1n
 meas tran weak_v avg v(vout) from=30u to=40u
 meas tran weak_early avg v(vout) from=20u to=30u
 let weak_drift_mv = (weak_v - weak_early) * 100
@@ -31,7 +31,7 @@ print weak_v weak_drift_mv
 alterparam point=3.6
 alterparam amplitude=strong_drive
 reset
-tran 0.5n 40u 0 2n
+tran 0.5n 40u 0 1n
 meas tran strong_v avg v(vout) from=30u to=40u
 meas tran strong_early avg v(vout) from=20u to=30u
 let strong_drift_mv = (strong_v - strong_early) * 100

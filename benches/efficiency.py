@@ -33,7 +33,7 @@ rreference reference vref 10k
 .ic v(vout)={supply}
 .control
 save time v(ac1) v(ac2) v(vout) i(vprobe) v(xdut.gate1) v(xdut.gate2) v(xdut.ready) v(xpickup.n0) v(xpickup.n1) {drains}
-tran 0.5n {stop}u 0 2n
+tran 0.5n {stop}u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata {data} v(ac1) v(ac2) v(vout) i(vprobe) v(xdut.gate1) v(xdut.gate2) v(xdut.ready) v(xpickup.n0) v(xpickup.n1) {drains}

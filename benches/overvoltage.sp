@@ -15,7 +15,7 @@ rreference reference vref 10k
 
 .control
 save v(vout) v(xdut.short_gate) v(xdut.hold)
-tran 1n 120u 0 5n
+tran 1n 120u 0 1n
 
 * shorting must start and release once
 let shorting = v(xdut.short_gate) - 0.5 * v(vout)

@@ -16,12 +16,14 @@ rreference reference vref 10k
 
 .control
 save v(vout) v(xdut.ready) i(vsubstrate)
-tran 1n 250u 0 5n
+tran 1n 250u 0 1n
 
 * ready, then five rail time constants
-let readiness = v(xdut.ready) - 0.5 * v(vout)
-meas tran ready_s when readiness=0 rise=1
-meas tran ready_rail find v(vout) when readiness=0 rise=1
+* ready only rises above a 2 V rail, so its 1 V crossing is unambiguous
+meas tran ready_s when v(xdut.ready)=1 rise=1
+meas tran ready_rail find v(vout) when v(xdut.ready)=1 rise=1
+meas tran rail_50us find v(vout) at=50u
+meas tran rail_100us find v(vout) at=100u
 meas tran substrate_a avg i(vsubstrate) from=5u to=ready_s
 let settle_from = ready_s + 35u
 let settle_to = ready_s + 45u
@@ -31,6 +33,6 @@ meas tran t90_s when v(vout)=ninety rise=1
 let t90_us = t90_s * 1e6
 let t_ready_us = ready_s * 1e6
 let substrate_ma = substrate_a * 1e3
-print t90_us t_ready_us ready_rail settled_v substrate_ma
+print t90_us t_ready_us ready_rail settled_v substrate_ma rail_50us rail_100us
 .endc
 .end

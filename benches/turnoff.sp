@@ -13,10 +13,15 @@ xload2 ibias2 ibias2 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 nf=1 ad=2.32
 xload3 ibias3 ibias3 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 rhold hold 0 10k
 
-* core, its power pmos and the low-side nmos of the same node
+* core, its power pmos (five 1 mm instances, as in the bridge) and the low-side nmos of the same node
 xdut sense other rail rail 0 ibias ready hold gate active_diode
-xpower sense gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=5000 l=0.5 nf=50 ad=1450 as=1450 pd=10058 ps=10058
-xlow sense other 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2000 l=0.5 nf=20 ad=580 as=580 pd=4058 ps=4058
+xpowera sense gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
+xpowerb sense gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
+xpowerc sense gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
+xpowerd sense gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
+xpowere sense gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
+xlowa sense other 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
+xlowb sense other 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
 ctank sense 0 5.39n
 
 * pickup current

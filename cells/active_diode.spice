@@ -6,6 +6,9 @@ xcomparator sense vout vdd vss ibias decision diode_comparator
 * lock-out and driver
 xdriver decision sense other vdd vss ready hold gate gate_driver
 
+* cold start
+xguard sense other vdd vss ready gate reverse_guard
+
 * wire loads
 cwdecision decision vss 3f
 

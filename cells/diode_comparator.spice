@@ -12,9 +12,9 @@ xmcasref cbias cbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.9 l=2 nf=1 ad=0.26
 xmcassink cbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * input pair
-* 15 uA each, gm/id about 14; sigma(vth) 0.68 mV a device, 0.97 mV for the pair
-xmin1 fold1 inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=3 nf=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmin2 fold2 inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=3 nf=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* 15 uA each, gm/id about 12 at ss_cold; sigma(vth) 0.79 mV a device, 1.12 mV for the pair
+xmin1 fold1 inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=3 nf=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xmin2 fold2 inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=3 nf=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
 * iss 30 uA
 xmtail tail nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 

@@ -1,4 +1,14 @@
-.subckt reverse_guard sense vdd vss readyb gate
+.subckt reverse_guard sense other vdd vss ready gate
+
+* ready inverted
+xmreadyn readyb ready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmreadyp readyb ready vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* swing path
+* sense itself turns this on, so the gate follows other down even before the rail can bias anything;
+* 10 kohm bounds the current it takes from the driver once ready is up
+xmswing swing sense other vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrswing gate swing vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * reference leg, only while ready is low
 * 100 kohm: a few uA as the rail nears the 2 V ready level
@@ -17,11 +27,12 @@ xmoffbias bias readyb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.2
 xmoffdetect detect readyb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate pull-up
-* below the pmos threshold it stays off by itself, so the lowest rails start on the passive path
+* below the pmos threshold it stays off by itself, so the lowest rails start on the swing path
 xmguard gate detect vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=4 ad=29 as=29 pd=208 ps=208
 
 * wire loads
 cwbias bias vss 3f
 cwdetect detect vss 5f
+cwswing swing vss 2f
 
 .ends

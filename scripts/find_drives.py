@@ -3,6 +3,7 @@
 Run by `make drives`, after `signoff sim ... efficiency` has laid out the corner's header and cells.
 """
 import argparse
+import os
 import multiprocessing
 import subprocess
 import sys
@@ -15,18 +16,21 @@ import cycles  # noqa: E402
 import drives  # noqa: E402
 import efficiency  # noqa: E402
 
-STOP_US = 24
-FIRST_CYCLE = 8
+STOP_US = 20
+FIRST_CYCLE = 6
+STEP_V = 0.05
 TOLERANCE_V = 0.2e-3
 TRIES = 8
 
 
-def rail_slope(folder, corner, supply, amplitude, header, netlist):
+def rail_slope(folder, corner, supply, amplitude, header, netlist, settings):
     """Rail drift in volts a cycle once the tank has settled, at one drive amplitude."""
     data = folder / f"drive_{amplitude:.5f}.txt"
     deck = folder / f"drive_{amplitude:.5f}.sp"
     deck.write_text(efficiency.deck(corner, supply, amplitude, header, netlist, data, stop=STOP_US))
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    # signoff's start-up file sets one thread; without it ngspice takes every core for each run
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(settings))
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, env=environment)
     if done.returncode != 0 or not data.exists():
         raise cycles.MeasureError(f"ngspice failed on {deck}")
     table = cycles.read_table(data, ["v(ac1)", "v(ac2)", "v(vout)"])
@@ -41,10 +45,17 @@ def rail_slope(folder, corner, supply, amplitude, header, netlist):
     return float(slope), float(later[-1])
 
 
-def search(folder, corner, supply, header, netlist, low=0.75, high=0.95):
-    """Secant search on the rail's drift a cycle, from two drives."""
-    points = [(low, *rail_slope(folder, corner, supply, low, header, netlist)),
-              (high, *rail_slope(folder, corner, supply, high, header, netlist))]
+def first_guess(supply):
+    """A drive near the answer, from the tt runs: about 0.74 V at 2.5 V, rising 55 mV a volt of rail."""
+    return 0.74 + 0.055 * (supply - 2.5)
+
+
+def search(folder, corner, supply, header, netlist, settings):
+    """Secant search on the rail's drift a cycle, in steps of at most STEP_V so that shorting stays off."""
+    low = first_guess(supply)
+    high = low + 0.02
+    points = [(low, *rail_slope(folder, corner, supply, low, header, netlist, settings)),
+              (high, *rail_slope(folder, corner, supply, high, header, netlist, settings))]
     for _ in range(TRIES):
         (a, slope_a, _), (b, slope_b, _) = points[-2], points[-1]
         if abs(slope_b) < TOLERANCE_V:
@@ -52,8 +63,8 @@ def search(folder, corner, supply, header, netlist, low=0.75, high=0.95):
         if slope_b == slope_a:
             break
         guess = b - slope_b * (b - a) / (slope_b - slope_a)
-        guess = min(max(guess, 0.5 * min(a, b)), 2 * max(a, b))
-        points.append((guess, *rail_slope(folder, corner, supply, guess, header, netlist)))
+        guess = min(max(guess, b - STEP_V), b + STEP_V)
+        points.append((guess, *rail_slope(folder, corner, supply, guess, header, netlist, settings)))
     raise cycles.MeasureError(f"no drive holds {supply} V at {corner} within {TRIES} tries: {points}")
 
 
@@ -63,8 +74,11 @@ def point(run):
     found = sorted(run.glob("spec/efficiency/*/header.spice"))
     if len(found) != 1:
         raise cycles.MeasureError(f"{run} holds {len(found)} efficiency runs, not one")
-    folder = found[0].parent
-    drive, points = search(folder, corner, float(supply), folder / "header.spice", folder / "cells.spice")
+    folder = found[0].parent.resolve()
+    settings = (run / "spice").resolve()
+    if not (settings / ".spiceinit").exists():
+        raise cycles.MeasureError(f"{run} has no spice/.spiceinit from signoff")
+    drive, points = search(folder, corner, float(supply), folder / "header.spice", folder / "cells.spice", settings)
     return corner, float(supply), drive, points
 
 
