@@ -75,6 +75,15 @@ def settled_window(edges, means, drift_limit, length, opens=0.0):
     raise MeasureError(f"the rail never settles to {drift_limit * 1e3:g} mV a cycle with {length} cycles left to measure")
 
 
+def oriented(magnitude, drain, source):
+    """Channel current from drain to source, from the magnitude that ngspice reports for a bsim device.
+
+    The model reports its current in the orientation it picks for itself, always from the terminal
+    at the higher potential, so a pmos conducting from source to drain shows a positive current too.
+    """
+    return numpy.sign(drain - source) * numpy.abs(magnitude)
+
+
 def split_charge(time, current, start, stop):
     """Charge carried forward (current above zero) and back (below zero) between start and stop."""
     forward = integral(time, numpy.maximum(current, 0.0), start, stop)

@@ -64,7 +64,8 @@ def measure(data, supply):
         "coil_voltage": raw["v(xpickup.n0)"] - raw["v(xpickup.n1)"], "inductance": INDUCTANCE,
     }
     for side in "12":
-        table["drain" + side] = sum(raw[drain_vector(side, finger)] for finger in FINGERS)
+        magnitude = sum(raw[drain_vector(side, finger)] for finger in FINGERS)
+        table["drain" + side] = cycles.oriented(magnitude, table["ac" + side], table["vout"])
     return cycles.efficiency(table, supply / LOAD_CURRENT, CAPACITANCE, supply)
 
 

@@ -15,12 +15,12 @@ rreference reference vref 10k
 
 .control
 save v(vout) v(xdut.short_gate) v(xdut.hold)
-tran 1n 120u 0 1n
+tran 1n 90u 0 1n
 
 * shorting must start and release once
-let shorting = v(xdut.short_gate) - 0.5 * v(vout)
-meas tran short_on when shorting=0 rise=1
-meas tran short_off when shorting=0 fall=1
+* short_gate swings to a rail near 3.7 V, so its 2 V crossings are unambiguous
+meas tran short_on when v(xdut.short_gate)=2 rise=1
+meas tran short_off when v(xdut.short_gate)=2 fall=1
 meas tran peak_v max v(vout) from=0 to=short_off
 let short_on_us = short_on * 1e6
 let short_off_us = short_off * 1e6

@@ -16,7 +16,7 @@ rreference reference vref 10k
 
 .control
 save v(vout) v(xdut.ready) i(vsubstrate)
-tran 1n 250u 0 1n
+tran 1n 200u 0 1n
 
 * ready, then five rail time constants
 * ready only rises above a 2 V rail, so its 1 V crossing is unambiguous

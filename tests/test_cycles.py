@@ -57,6 +57,14 @@ def test_crossings_take_the_asked_direction():
     assert down[0] == pytest.approx(5 / 12 * 1e-6, abs=1e-10)
 
 
+def test_oriented_current_takes_the_sign_of_the_drop():
+    magnitude = numpy.array([0.02, 0.02, 0.0, 0.03])
+    drain = numpy.array([3.0, 2.4, 2.5, 2.45])
+    source = numpy.full(4, 2.5)
+    assert list(cycles.oriented(magnitude, drain, source)) == pytest.approx([0.02, -0.02, 0.0, -0.03])
+    assert list(cycles.oriented(-magnitude, drain, source)) == pytest.approx([0.02, -0.02, 0.0, -0.03])
+
+
 def test_integral_of_a_ramp():
     time = numpy.linspace(0, 1, 11)
     assert cycles.integral(time, 2 * time, 0.25, 0.75) == pytest.approx(0.5, rel=1e-9)

@@ -1,3 +1,4 @@
 * coil current slope at the end of conduction, in A/s
-* the plan's estimate vdd/L2 at 2.5 V; the ss_cold 2.5 V efficiency run replaces it once it lands
-.param turnoff_slope=0.532e6
+* from the efficiency bench at ss_cold and 2.5 V on the schematic (slope_ma_ns = 0.594809,
+* signoff run signoff/adsr.toml with the drives of tests/cases/drives.spice); vdd/L2 is 0.532e6
+.param turnoff_slope=0.595e6
