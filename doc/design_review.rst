@@ -26,7 +26,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - A turnoff stimulus at the drain current's own slope, which falls at the switching edge, fails every good sample.
      - serious
      - The stimulus falls at the coil current's slope at the end of conduction, recorded in ``tests/cases`` with its run; the deck stops if it lies outside 25% of vdd/L2.
-     - ``turnoff`` checks the slope; ``efficiency`` prints ``slope_ma_ns``.
+     - ``turnoff`` checks the slope; ``efficiency`` prints ``slope_ma_ns``, 0.595 mA/ns at ss_cold and 2.5 V, which ``tests/cases/turnoff_slope.spice`` records.
    * - R4
      - Voff budgeted at ss_hot but judged at ss_cold, where X is smaller, leaves about 1.9 sigma of margin.
      - serious

@@ -1,7 +1,3 @@
-"""Search the pickup drive that holds the precharged rail at its output point with 10 mA.
-
-Run by `make drives`, after `signoff sim ... efficiency` has laid out the corner's header and cells.
-"""
 import argparse
 import os
 import multiprocessing

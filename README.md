@@ -39,7 +39,27 @@ This is the first cut: the whole circuit as hand-written transistor schematics, 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor level, junction areas and estimated wire loads), in the run of `signoff run signoff/adsr.toml` made by `make test`; none comes from an extracted layout or from the model. A limit is the specification's.
+
+| Row | Limit | Figure | Where the worst lies | Status |
+|---|---|---|---|---|
+| efficiency | at least 75% | 86.7% (86.7 to 93.2%) | ff_hot, 2.5 V | met |
+| reverse_charge | at most 2% | 3.3e-5% | ff_hot, 3.6 V | met |
+| one_pulse | exactly 1 | 1 | every corner and point | met |
+| weak_rail | 2.475 to 2.525 V | 2.496 V | tt | met |
+| strong_rail | 3.564 to 3.636 V | 3.596 V | tt | met |
+| turn_off_yield | at least 0.98 of 100 samples | 0.96 | ss_cold | missed, pending |
+| delay | at most 15 ns | 18.81 ns (12.14 to 18.81 ns) | ss_cold, 2.5 V | missed at 2.5 V, pending |
+| delay_stretch | at most 8 ns | 18.81 ns | ss_cold, 2.5 V | missed (stretch) |
+| overvoltage | at most 4.0 V | 3.786 V (3.776 to 3.786 V) | ss_hot | met |
+| shorting_trip | 3.6 to 4.0 V over 30 samples | 3.752 to 3.797 V | tt | met |
+| startup | at most 200 us | 92.0 us (87.5 to 92.0 us) | ss_hot | met |
+| bias_startup | at most 10 us | 1.81 us | ss_cold | met |
+| quiescent | at most 250 uA | 210.3 uA | tt, 3.3 V | met |
+| efficiency_stretch | at least 82% | 91.1% | tt, 3.3 V | met (stretch) |
+| model_agreement | at most 3 points | not built | | pending |
+
+The benches print more than their rows judge. At every corner the efficiency bench settles its window within 1 mV a cycle of drift and prints the current left in the PMOS at turn-off (3.9 mA at ss_cold and 2.5 V, up to 46 mA at ff_hot and 3.6 V) and the peak drop after it. The delay bench prints Voff and Von with their signs: Voff runs from 34.5 mV (ss_cold) to 103 mV (ff_hot), Von from 87.5 mV to 216 mV. In the startup bench `ready` rises at 85 to 87 us on a rail of 2.02 to 2.12 V.
 
 ## Tools
 
@@ -68,4 +88,18 @@ CI (`.ci/run`) installs what it uses and runs `make test`.
 
 ## Run time
 
-RUNTIME_TABLE
+Each bench runs one ngspice thread a run. The CPU time below was read from the run folders of one `.ci/run` on a clean clone on 8 cores, which took 17 minutes of wall time and 106 minutes of CPU; the sizing tables took 98 s of it. The whole circuit at tt costs 2.75 s of CPU per simulated microsecond at a 1 ns maximum time step (the efficiency run at 2.5 V), and 2.2 s in the startup run, whose passive phase is cheaper.
+
+| Bench | Simulated | CPU per run: tt, ss_cold, ss_hot, ff_hot | Runs |
+|---|---|---|---|
+| startup | 200 us | 435, 430, 432, 470 s | 4 |
+| drive | 2 x 40 us | 205 s (tt only) | 1 |
+| overvoltage | 90 us | 167, 156, 160, 168 s | 4 |
+| efficiency | 40 us | 104 to 120 s | 9 |
+| delay | one core, about 50 us | 67 to 70 s | 8 |
+| turnoff | one core | 16 s a sample (ss_cold) | 100 |
+| quiescent | 50 us | 6 s (tt only) | 1 |
+| shorting | one block | 3.6 s a sample (tt) | 30 |
+| bias | one block | 1 to 2 s | 4 |
+
+The longest whole-circuit run, startup at ff_hot, takes under 8 minutes. signoff starts the runs in the order of the locked rows, so the startup runs begin last and set the end of CI.
