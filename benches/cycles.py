@@ -63,6 +63,11 @@ def cycle_edges(time, differential):
     return edges
 
 
+def cycle_means(time, signal, edges):
+    """Mean of the signal over each whole cycle between successive edges."""
+    return numpy.array([integral(time, signal, a, b) / (b - a) for a, b in zip(edges[:-1], edges[1:])])
+
+
 def settled_window(edges, means, drift_limit, length, opens=0.0):
     """First run of length cycles that opens after opens, once the mean rail moves less than drift_limit in a cycle."""
     for index in range(1, len(means)):
@@ -110,7 +115,7 @@ def efficiency(table, load_ohm, capacitance, supply, drift_limit=1e-3, length=10
     rail = table["vout"]
     differential = table["ac1"] - table["ac2"]
     edges = cycle_edges(time, differential)
-    means = [integral(time, rail, a, b) / (b - a) for a, b in zip(edges[:-1], edges[1:])]
+    means = cycle_means(time, rail, edges)
     ready = crossings(time, table["ready"] - 0.5 * rail, 0.0, rising=True)
     if table["ready"][0] < 0.5 * rail[0] and not len(ready):
         raise MeasureError("ready never rises")

@@ -134,6 +134,13 @@ def test_farthest_from_one_in_either_order():
         cycles.farthest_from_one([])
 
 
+def test_cycle_means_of_a_known_signal():
+    time = numpy.linspace(0, 3e-6, 30001)
+    signal = 2.5 + numpy.sin(OMEGA * time) + 0.1 * (time > 2e-6)
+    means = cycles.cycle_means(time, signal, numpy.array([0, 1e-6, 2e-6, 3e-6]))
+    assert list(means) == pytest.approx([2.5, 2.5, 2.6], abs=1e-4)
+
+
 def test_window_waits_for_the_rail_to_settle():
     means = [2.0, 2.1, 2.15, 2.1505, 2.151] + [2.151] * 12
     edges = numpy.arange(len(means) + 1) * 1e-6

@@ -15,7 +15,7 @@ def linear_rail(answer, gain):
 
     def slope(folder, corner, supply, amplitude, header, netlist, settings):
         calls.append(amplitude)
-        return gain * (amplitude - answer), supply
+        return gain * (amplitude - answer)
 
     return slope, calls
 
@@ -39,7 +39,7 @@ def test_search_steps_at_most_its_limit(monkeypatch):
 
 
 def test_search_refuses_a_rail_that_does_not_answer(monkeypatch):
-    monkeypatch.setattr(find_drives, "rail_slope", lambda *arguments: (0.01, 2.5))
+    monkeypatch.setattr(find_drives, "rail_slope", lambda *arguments: 0.01)
     with pytest.raises(cycles.MeasureError):
         find_drives.search(None, "tt", 2.5, None, None, None)
 
