@@ -1,5 +1,5 @@
 bias start-up and recovery from a rail dip
-xbias vdd 0 ib1 ib2 ib3 ready bias
+xbias vdd 0 ib1 ib2 ib3 ready kanuka_bias
 
 * consumers
 vsense1 vdd sense1 0

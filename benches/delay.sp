@@ -6,7 +6,8 @@ rsupply supply rail 0.5
 cdecouple rail 0 10n
 
 * bias block, spare outputs loaded like a comparator input
-xbias rail 0 ibias ibias2 ibias3 ready bias
+.include cells/kanuka_bias.spice
+xbias rail 0 ibias ibias2 ibias3 ready kanuka_bias
 xload2 ibias2 ibias2 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload3 ibias3 ibias3 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 rhold hold 0 10k
@@ -14,7 +15,7 @@ rhold hold 0 10k
 * core and its gate load
 * the power pmos as in the bridge, with its drain on the rail: at both edges sense is within Von
 * of the rail, so the gate charge is the same, and the channel does not clamp the ramp of sense
-xdut sense other rail rail 0 ibias ready hold gate active_diode
+xdut sense other rail rail 0 ibias ready hold gate kanuka_active_diode
 xpowera rail gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
 xpowerb rail gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
 xpowerc rail gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58

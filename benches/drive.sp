@@ -1,5 +1,5 @@
 rail at the weak and strong drives, 10 mA
-.include cells/rectifier.spice
+.include cells/kanuka_rectifier.spice
 .include tests/cases/pickup.spice
 .include tests/cases/drives.spice
 
@@ -8,7 +8,7 @@ rail at the weak and strong drives, 10 mA
 * pickup from its steady state, rail precharged to the point
 xpickup pick1 ac2 pickup amplitude={amplitude} ramp=1n peak={point + 0.1} phase=1.570796327
 vprobe pick1 ac1 0
-xdut ac1 ac2 vout 0 vref rectifier
+xdut ac1 ac2 vout 0 vref kanuka_rectifier
 xpnp ac1 ac2 vout 0 drain_pnp
 xload vout 0 output_load point={point}
 

@@ -16,13 +16,13 @@ STOP_US = 40
 DECK = """efficiency at {corner}, {supply} V
 .include {header}
 .include {netlist}
-.include {root}/cells/rectifier.spice
+.include {root}/cells/kanuka_rectifier.spice
 .include {root}/tests/cases/pickup.spice
 
 * pickup from its steady state, probed ahead of the rectifier and the drain pnps
 xpickup pick1 ac2 pickup amplitude={amplitude} ramp=1n peak={peak} phase=1.570796327
 vprobe pick1 ac1 0
-xdut ac1 ac2 vout 0 vref rectifier
+xdut ac1 ac2 vout 0 vref kanuka_rectifier
 xpnp ac1 ac2 vout 0 drain_pnp
 xload vout 0 output_load point={supply} current={current}
 

@@ -1,12 +1,12 @@
 rail peak at twice the strong drive, 1 mA
-.include cells/rectifier.spice
+.include cells/kanuka_rectifier.spice
 .include tests/cases/pickup.spice
 .include tests/cases/drives.spice
 
 * pickup ramped from zero over 2 us
 xpickup pick1 ac2 pickup amplitude={2 * strong_drive} ramp=2u
 vprobe pick1 ac1 0
-xdut ac1 ac2 vout 0 vref rectifier
+xdut ac1 ac2 vout 0 vref kanuka_rectifier
 xpnp ac1 ac2 vout 0 drain_pnp
 xload vout 0 output_load point=3.6 current=1m
 

@@ -1,10 +1,10 @@
 controller current with the ac nodes held at vss
-.include cells/rectifier.spice
+.include cells/kanuka_rectifier.spice
 
 * rail through 1 ohm with a 1 us edge
 vsupply supply 0 pwl(0 0 1u {vdd})
 rsupply supply vout 1
-xdut ac1 ac2 vout 0 vref rectifier
+xdut ac1 ac2 vout 0 vref kanuka_rectifier
 rac1 ac1 0 1
 rac2 ac2 0 1
 

@@ -1,12 +1,12 @@
 shorting comparator trip and release
-xbias vdd 0 ib1 ib2 ib3 ready bias
+xbias vdd 0 ib1 ib2 ib3 ready kanuka_bias
 
 * comparator loads on the spare reference pins
 xload1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 vmeasure vdd comparator_vdd 0
-xdut comparator_vdd 0 vref_in ib3 ready hold short_gate shorting_comparator
+xdut comparator_vdd 0 vref_in ib3 ready hold short_gate kanuka_shorting_comparator
 
 * reference
 vreference reference 0 {vref}

@@ -1,12 +1,12 @@
 start-up from zero at the weak drive, 10 mA
-.include cells/rectifier.spice
+.include cells/kanuka_rectifier.spice
 .include tests/cases/pickup.spice
 .include tests/cases/drives.spice
 
 * pickup ramped from zero over 2 us
 xpickup pick1 ac2 pickup amplitude={weak_drive} ramp=2u
 vprobe pick1 ac1 0
-xdut ac1 ac2 vout 0 vref rectifier
+xdut ac1 ac2 vout 0 vref kanuka_rectifier
 xpnp ac1 ac2 vout substrate drain_pnp
 vsubstrate substrate 0 0
 xload vout 0 output_load point=2.5

@@ -8,13 +8,13 @@ rsupply supply rail 0.5
 cdecouple rail 0 10n
 
 * bias block, spare outputs loaded like a comparator input
-xbias rail 0 ibias ibias2 ibias3 ready bias
+xbias rail 0 ibias ibias2 ibias3 ready kanuka_bias
 xload2 ibias2 ibias2 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload3 ibias3 ibias3 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 rhold hold 0 10k
 
 * core, its power pmos (five 1 mm instances, as in the bridge) and the low-side nmos of the same node
-xdut sense other rail rail 0 ibias ready hold gate active_diode
+xdut sense other rail rail 0 ibias ready hold gate kanuka_active_diode
 xpowera sense gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
 xpowerb sense gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
 xpowerc sense gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58

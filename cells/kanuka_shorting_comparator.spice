@@ -1,4 +1,4 @@
-.subckt shorting_comparator vdd vss vref ibias ready hold short_gate
+.subckt kanuka_shorting_comparator vdd vss vref ibias ready hold short_gate
 
 * rail divider
 * 24 of 75 units below the tap put 1.2 V there at 3.75 V; units of 13.7 kohm, 3.2 uA at 3.3 V

@@ -1,4 +1,4 @@
-.subckt diode_comparator inp inn vdd vss ibias out
+.subckt kanuka_diode_comparator inp inn vdd vss ibias out
 
 * bias mirror
 * the bias block sinks 5 uA from ibias

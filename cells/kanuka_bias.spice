@@ -1,4 +1,4 @@
-.subckt bias vdd vss ibias1 ibias2 ibias3 ready
+.subckt kanuka_bias vdd vss ibias1 ibias2 ibias3 ready
 
 * loop mirror
 * 2.5 uA each at 1.3 V source-gate, long for matching and output resistance

@@ -1,4 +1,4 @@
-.subckt power_bridge ac1 ac2 vout vss gate1 gate2 short_gate
+.subckt kanuka_power_bridge ac1 ac2 vout vss gate1 gate2 short_gate
 
 * high-side active diodes
 * 5 x 1 mm / 0.5 um: 2.17 ohm at ss_hot and 2.5 V, 7.8 to 8.1 pF of gate (sizing/ron.csv,

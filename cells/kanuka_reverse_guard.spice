@@ -1,4 +1,4 @@
-.subckt reverse_guard sense other vdd vss ready gate
+.subckt kanuka_reverse_guard sense other vdd vss ready gate
 
 * ready inverted
 xmreadyn readyb ready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,4 +1,4 @@
-.subckt gate_driver in sense other vdd vss ready hold gate
+.subckt kanuka_gate_driver in sense other vdd vss ready hold gate
 
 * re-arm detector
 * about vdd/2 with the wide pmos

@@ -1,15 +1,0 @@
-.subckt active_diode sense other vout vdd vss ibias ready hold gate
-
-* comparator on the kelvin lines
-xcomparator sense vout vdd vss ibias decision diode_comparator
-
-* lock-out and driver
-xdriver decision sense other vdd vss ready hold gate gate_driver
-
-* cold start
-xguard sense other vdd vss ready gate reverse_guard
-
-* wire loads
-cwdecision decision vss 3f
-
-.ends

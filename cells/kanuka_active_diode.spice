@@ -1,0 +1,15 @@
+.subckt kanuka_active_diode sense other vout vdd vss ibias ready hold gate
+
+* comparator on the kelvin lines
+xcomparator sense vout vdd vss ibias decision kanuka_diode_comparator
+
+* lock-out and driver
+xdriver decision sense other vdd vss ready hold gate kanuka_gate_driver
+
+* cold start
+xguard sense other vdd vss ready gate kanuka_reverse_guard
+
+* wire loads
+cwdecision decision vss 3f
+
+.ends

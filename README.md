@@ -26,14 +26,14 @@ This is the first cut: the whole circuit as hand-written transistor schematics, 
 
 | Block | File | Ports |
 |---|---|---|
-| `rectifier` | `cells/rectifier.spice` | ac1 ac2 vout vss vref |
-| `power_bridge` | `cells/power_bridge.spice` | ac1 ac2 vout vss gate1 gate2 short_gate |
-| `active_diode` | `cells/active_diode.spice` | sense other vout vdd vss ibias ready hold gate |
-| `diode_comparator` | `cells/diode_comparator.spice` | inp inn vdd vss ibias out |
-| `gate_driver` | `cells/gate_driver.spice` | in sense other vdd vss ready hold gate |
-| `reverse_guard` | `cells/reverse_guard.spice` | sense other vdd vss ready gate |
-| `bias` | `cells/bias.spice` | vdd vss ibias1 ibias2 ibias3 ready |
-| `shorting_comparator` | `cells/shorting_comparator.spice` | vdd vss vref ibias ready hold short_gate |
+| `kanuka_rectifier` | `cells/kanuka_rectifier.spice` | ac1 ac2 vout vss vref |
+| `kanuka_power_bridge` | `cells/kanuka_power_bridge.spice` | ac1 ac2 vout vss gate1 gate2 short_gate |
+| `kanuka_active_diode` | `cells/kanuka_active_diode.spice` | sense other vout vdd vss ibias ready hold gate |
+| `kanuka_diode_comparator` | `cells/kanuka_diode_comparator.spice` | inp inn vdd vss ibias out |
+| `kanuka_gate_driver` | `cells/kanuka_gate_driver.spice` | in sense other vdd vss ready hold gate |
+| `kanuka_reverse_guard` | `cells/kanuka_reverse_guard.spice` | sense other vdd vss ready gate |
+| `kanuka_bias` | `cells/kanuka_bias.spice` | vdd vss ibias1 ibias2 ibias3 ready |
+| `kanuka_shorting_comparator` | `cells/kanuka_shorting_comparator.spice` | vdd vss vref ibias ready hold short_gate |
 
 `ready` rises once the bias current is above half its value and the rail above 2.0 V. While it is low, each PMOS gate follows the opposite ac node, and `reverse_guard` pulls the gate to the rail whenever its own ac node is below the rail, so the bridge carries no reverse current during cold start. `hold` is asserted only for shorting and turns both PMOS off before `short_gate` rises.
 
