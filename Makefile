@@ -4,12 +4,15 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DRIVE_POINTS := tt-2.5 tt-3.3 tt-3.6 ss_cold-2.5 ss_cold-3.6 ss_hot-2.5 ss_hot-3.6 ff_hot-2.5 ff_hot-3.6
 
-.PHONY: all tables test unit signoff pending drives clean
+.PHONY: all tables layout test unit signoff pending drives clean
 
-all: tables
+all: tables layout
 
 tables:
 	$(PYTHON) sizing/tables.py --out build/tables --jobs $(JOBS)
+
+layout:
+	$(PYTHON) layout/kanuka_active_diode.py build/gds/kanuka_active_diode.gds
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -23,14 +26,43 @@ signoff:
 
 test: all unit pending signoff
 
-# drive search on the whole circuit; rewrites tests/cases/drives.spice
+# drive search on the whole circuit with the core's schematic; rewrites tests/cases/drives.spice and drop_slopes.spice
 drives:
 	rm -rf build/drives
-	for point in $(DRIVE_POINTS); do \
-	  signoff sim signoff/adsr.toml efficiency --corner $${point%-*} --at vdd=$${point#*-} \
-	    --out build/drives/$$point -j 1 > /dev/null 2>&1 || true; \
-	done
+	printf '%s\n' $(DRIVE_POINTS) | xargs -P $(JOBS) -I{} sh -c 'point={}; \
+	  signoff sim signoff/adsr.toml efficiency --corner $${point%-*} --at vdd=$${point#*-} --schematic \
+	    --out build/drives/$$point -j 1 > /dev/null 2>&1 || true'
 	$(PYTHON) scripts/find_drives.py build/drives tests/cases/drives.spice --jobs $(JOBS)
 
 clean:
 	rm -rf build
+
+# each block's shortest bench and the efficiency bench at the crossings outside CI, on the schematic;
+# rewrites tests/cases/crossing_drives.spice and crossing_slopes.spice, and writes the table to build/crossings
+CROSSINGS := sf_27,fs_27,ss_low_cold,ff_high_hot
+CROSSING_POINTS := sf_27-2.5 sf_27-3.6 fs_27-2.5 fs_27-3.6 ss_low_cold-2.5 ss_low_cold-3.6 ff_high_hot-2.5 ff_high_hot-3.6
+CROSSING_RUNS := build/crossings
+
+.PHONY: crossings
+crossings:
+	rm -rf $(CROSSING_RUNS)
+	mkdir -p $(CROSSING_RUNS)
+	@status=0; \
+	signoff sim crossings/crossings.toml bias shorting quiescent startup --corner $(CROSSINGS) \
+	  --out $(CROSSING_RUNS)/blocks -j $(JOBS) > $(CROSSING_RUNS)/blocks.log 2>&1 || status=1; \
+	for point in $(CROSSING_POINTS); do \
+	  CROSSING_DRIVES=$(CROSSING_RUNS)/no_drives.spice signoff sim crossings/crossings.toml efficiency \
+	    --corner $${point%-*} --at vdd=$${point#*-} --out $(CROSSING_RUNS)/search/$$point -j 1 > /dev/null 2>&1; \
+	done; \
+	$(PYTHON) scripts/crossings.py drives $(CROSSING_RUNS)/search tests/cases/crossing_drives.spice --jobs $(JOBS) \
+	  > $(CROSSING_RUNS)/search.log 2>&1 || status=1; \
+	signoff sim crossings/crossings.toml efficiency --corner $(CROSSINGS) --at vdd=2.5,3.6 \
+	  --out $(CROSSING_RUNS)/efficiency -j $(JOBS) > $(CROSSING_RUNS)/efficiency.log 2>&1 || status=1; \
+	$(PYTHON) scripts/crossings.py slopes $(CROSSING_RUNS)/efficiency.log tests/cases/crossing_slopes.spice \
+	  > $(CROSSING_RUNS)/slopes.log 2>&1 || status=1; \
+	signoff sim crossings/crossings.toml delay --corner $(CROSSINGS) \
+	  --out $(CROSSING_RUNS)/delay -j $(JOBS) > $(CROSSING_RUNS)/delay.log 2>&1 || status=1; \
+	$(PYTHON) scripts/crossings.py table $(CROSSING_RUNS)/blocks.log $(CROSSING_RUNS)/efficiency.log \
+	  $(CROSSING_RUNS)/delay.log > $(CROSSING_RUNS)/table.rst || status=1; \
+	cat $(CROSSING_RUNS)/table.rst; \
+	exit $$status

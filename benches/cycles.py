@@ -3,6 +3,10 @@ import math
 import numpy
 
 
+FALL_SPAN = 10e-9
+FALL_GUARD = 4e-9
+
+
 class MeasureError(Exception):
     pass
 
@@ -109,6 +113,43 @@ def farthest_from_one(counts):
     return max(counts, key=lambda count: (abs(count - 1), count))
 
 
+def turn_off_margin(time, coil_current, side, moment):
+    """Time from a gate's turn-off to the coil current's zero that ends its side's conduction.
+
+    The coil current flows into ac1, so side 1 conducts while it is positive and side 2 while it is
+    negative; the zero nearest the turn-off counts, and the margin is negative where the gate is late.
+    """
+    zeros = crossings(time, coil_current, 0.0, rising=(side == "2"))
+    if not len(zeros):
+        raise MeasureError(f"the coil current never ends the conduction of side {side}")
+    return float(zeros[numpy.argmin(numpy.abs(zeros - moment))] - moment)
+
+
+def turn_off_fall(time, drop, gate, supply, moment, span=FALL_SPAN, guard=FALL_GUARD):
+    """Fall rate of the drop over span, ending guard before the gate leaves its low level at a turn-off.
+
+    The guard keeps out the step that the gate's own edge couples into the drain.
+    """
+    leaving = crossings(time, gate, 0.1 * supply, rising=True)
+    leaving = leaving[leaving <= moment]
+    if not len(leaving) or leaving[-1] - guard - span < time[0]:
+        raise MeasureError(f"no span of conduction before the turn-off at {moment * 1e6:.3f} us")
+    end = leaving[-1] - guard
+    return (value_at(time, drop, end - span) - value_at(time, drop, end)) / span
+
+
+def turn_on_rise(time, drop, gate, supply, moment):
+    """Rise rate of the drop from the rail up to where the gate leaves its high level, at a turn-on at moment."""
+    leaving = crossings(time, gate, 0.9 * supply, rising=False)
+    leaving = leaving[leaving <= moment]
+    passing = crossings(time, drop, 0.0, rising=True)
+    if not len(leaving) or not len(passing[passing < leaving[-1]]):
+        raise MeasureError(f"the drop does not rise through zero before the turn-on at {moment * 1e6:.3f} us")
+    end = leaving[-1]
+    begin = passing[passing < end][-1]
+    return (value_at(time, drop, end) - value_at(time, drop, begin)) / (end - begin)
+
+
 def efficiency(table, load_ohm, capacitance, supply, drift_limit=1e-3, length=10, tolerance=0.02):
     """Figures of a precharged rectifier run: efficiency, reverse charge, pulses and the state at turn-off."""
     time = table["time"]
@@ -143,19 +184,27 @@ def efficiency(table, load_ohm, capacitance, supply, drift_limit=1e-3, length=10
             raise MeasureError(f"no forward charge in the cycle from {a * 1e6:.3f} us")
         reverse_worst = max(reverse_worst, reverse / forward)
 
-    turn_off_current, drop_after, slopes = [], [], []
-    for side, other in (("1", "2"), ("2", "1")):
-        rises = crossings(time, table["gate" + side], 0.5 * supply, rising=True)
+    turn_off_current, drop_after, slopes, margins, falls, rises_on = [], [], [], [], [], []
+    for side in ("1", "2"):
+        gate = table["gate" + side]
+        drop = table["ac" + side] - rail
+        rises = crossings(time, gate, 0.5 * supply, rising=True)
         for moment in rises[(rises >= start) & (rises < stop)]:
             turn_off_current.append(value_at(time, table["drain" + side], moment))
             slopes.append(abs(value_at(time, table["coil_voltage"], moment)) / table["inductance"])
             following = edges[edges > moment]
             end = min(following[0] if len(following) else stop, moment + 0.5e-6)
             inside = (time >= moment) & (time <= end)
-            drop = table["ac" + side][inside] - rail[inside]
-            drop_after.append(float(drop.max()) if drop.size else value_at(time, table["ac" + side] - rail, moment))
+            drop_after.append(float(drop[inside].max()) if numpy.any(inside) else value_at(time, drop, moment))
+            margins.append(turn_off_margin(time, table["coil_current"], side, moment))
+            falls.append(turn_off_fall(time, drop, gate, supply, moment))
+        for moment in crossings(time, gate, 0.5 * supply, rising=False):
+            if start <= moment < stop:
+                rises_on.append(turn_on_rise(time, drop, gate, supply, moment))
     if not turn_off_current:
         raise MeasureError("no pmos turns off in the window")
+    if not rises_on:
+        raise MeasureError("no pmos turns on in the window")
 
     return {
         "eff_pct": 100.0 * (delivered + stored) / taken,
@@ -170,6 +219,9 @@ def efficiency(table, load_ohm, capacitance, supply, drift_limit=1e-3, length=10
         "off_current_ma": 1e3 * max(turn_off_current),
         "drop_after_mv": 1e3 * max(drop_after),
         "slope_ma_ns": 1e-6 * float(numpy.mean(slopes)),
+        "margin_ns": 1e9 * min(margins),
+        "turnoff_fall_v_us": 1e-6 * float(numpy.mean(falls)),
+        "turnon_rise_v_us": 1e-6 * float(numpy.mean(rises_on)),
     }
 
 

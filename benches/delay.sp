@@ -23,9 +23,10 @@ xpowerd rail gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=2
 xpowere rail gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
 
 * pickup nodes
-* slow ramp at 20 mV/us; then the tank's rise of 10 V/us into the turn-on crossing, and the
-* drop Ron dI/dt = 1.3 ohm x vdd/4.7 uH into the turn-off crossing; sense drops to 0 to re-arm
-.param tstart=20u slow=20e3 rise=10e6 fall={1.3*vdd/4.7u}
+* slow ramp at 20 mV/us; then the tank's rise into the turn-on crossing and the drop's fall into the
+* turn-off crossing, both at this corner's and point's slopes in the efficiency run (turnon_rise and
+* turnoff_fall in V/s, which benches/delay.py sets); sense drops to 0 to re-arm
+.param tstart=20u slow=20e3 rise={turnon_rise} fall={turnoff_fall}
 .param t1={tstart+0.3u} t2={t1+0.3/slow} t3={t2+0.3/slow} t4={t3+0.3u} t5={t4+1u}
 .param t6={t5+0.3u} t7={t6+0.3/rise} t8={t7+200n} t9={t8+0.3/fall} t10={t9+0.3u}
 vsense sensein 0 pwl(0 0 {tstart} 0 {t1} {vdd-0.05} {t2} {vdd+0.25} {t3} {vdd-0.05} {t4} 0
@@ -38,7 +39,7 @@ rother otherin other 10
 .csparam vhalf={vdd/2} tready={tstart} tfast={t5} tend={t10}
 
 .control
-save v(rail) v(sense) v(gate) v(ready)
+save v(rail) v(sense) v(gate) v(ready) v(xdut.decision) v(xdut.xdriver.pg)
 tran 0.5n $&tend uic
 let vd = v(sense) - v(rail)
 
@@ -62,6 +63,16 @@ let delay_on_ns = 1e9*(gateon - crosson)
 let delay_off_ns = 1e9*(gateoff - crossoff)
 let delay_ns = max(delay_on_ns, delay_off_ns)
 print delay_on_ns delay_off_ns delay_ns
+
+* stages of the turn-off delay: the comparator to its output, the lock-out and buffers to the
+* output pmos's gate, and the output stage to 50% of the power gate
+* only nets labelled in the top cell can be probed in an extracted core, so these may be missing
+meas tran decisionoff when v(xdut.decision)=vhalf cross=1 td=crossoff
+meas tran pulloff when v(xdut.xdriver.pg)=vhalf cross=1 td=decisionoff
+let comparator_ns = 1e9*(decisionoff - crossoff)
+let buffer_ns = 1e9*(pulloff - decisionoff)
+let driver_ns = 1e9*(gateoff - pulloff)
+print comparator_ns buffer_ns driver_ns
 .endc
 
 .end

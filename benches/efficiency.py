@@ -32,11 +32,11 @@ rreference reference vref 10k
 
 .ic v(vout)={supply}
 .control
-save time v(ac1) v(ac2) v(vout) i(vprobe) v(xdut.gate1) v(xdut.gate2) v(xdut.ready) v(xpickup.n0) v(xpickup.n1) {drains}
+save time v(ac1) v(ac2) v(vout) i(vprobe) v(xdut.gate1) v(xdut.gate2) v(xdut.ready) v(xpickup.n0) v(xpickup.n1) i(l.xpickup.l2) {drains}
 tran 0.5n {stop}u 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata {data} v(ac1) v(ac2) v(vout) i(vprobe) v(xdut.gate1) v(xdut.gate2) v(xdut.ready) v(xpickup.n0) v(xpickup.n1) {drains}
+wrdata {data} v(ac1) v(ac2) v(vout) i(vprobe) v(xdut.gate1) v(xdut.gate2) v(xdut.ready) v(xpickup.n0) v(xpickup.n1) i(l.xpickup.l2) {drains}
 .endc
 """
 
@@ -55,13 +55,14 @@ def deck(corner, supply, amplitude, header, netlist, data, stop=STOP_US):
 
 def measure(data, supply):
     names = ["v(ac1)", "v(ac2)", "v(vout)", "i(vprobe)", "v(xdut.gate1)", "v(xdut.gate2)", "v(xdut.ready)",
-             "v(xpickup.n0)", "v(xpickup.n1)"]
+             "v(xpickup.n0)", "v(xpickup.n1)", "i(l.xpickup.l2)"]
     names += [drain_vector(side, finger) for side in "12" for finger in FINGERS]
     raw = cycles.read_table(data, names)
     table = {
         "time": raw["time"], "ac1": raw["v(ac1)"], "ac2": raw["v(ac2)"], "vout": raw["v(vout)"],
         "input_current": raw["i(vprobe)"], "gate1": raw["v(xdut.gate1)"], "gate2": raw["v(xdut.gate2)"], "ready": raw["v(xdut.ready)"],
         "coil_voltage": raw["v(xpickup.n0)"] - raw["v(xpickup.n1)"], "inductance": INDUCTANCE,
+        "coil_current": raw["i(l.xpickup.l2)"],
     }
     for side in "12":
         magnitude = sum(raw[drain_vector(side, finger)] for finger in FINGERS)

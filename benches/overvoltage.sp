@@ -15,15 +15,18 @@ rreference reference vref 10k
 
 .control
 save v(vout) v(xdut.short_gate) v(xdut.hold)
-tran 1n 90u 0 1n
+tran 1n 200u 0 1n
 
-* shorting must start and release once
+* peak over a run of five shorting cycles or more; the fifth release must fall inside the run,
+* or the measure fails and the run gives no value
 * short_gate swings to a rail near 3.7 V, so its 2 V crossings are unambiguous
 meas tran short_on when v(xdut.short_gate)=2 rise=1
-meas tran short_off when v(xdut.short_gate)=2 fall=1
-meas tran peak_v max v(vout) from=0 to=short_off
+meas tran short_on2 when v(xdut.short_gate)=2 rise=2
+meas tran short_off5 when v(xdut.short_gate)=2 fall=5
+meas tran peak_v max v(vout) from=0 to=200u
+meas tran first_peak_v max v(vout) from=0 to=short_on2
 let short_on_us = short_on * 1e6
-let short_off_us = short_off * 1e6
-print peak_v short_on_us short_off_us
+let short_off5_us = short_off5 * 1e6
+print peak_v first_peak_v short_on_us short_off5_us
 .endc
 .end

@@ -16,23 +16,33 @@ rreference reference vref 10k
 
 .control
 save v(vout) v(xdut.ready) i(vsubstrate)
-tran 1n 200u 0 1n
+tran 1n 360u 0 1n
 
-* ready, then five rail time constants
+* ready, then about five rail time constants (45 us at tt) to the end of the run
 * ready only rises above a 2 V rail, so its 1 V crossing is unambiguous
 meas tran ready_s when v(xdut.ready)=1 rise=1
 meas tran ready_rail find v(vout) when v(xdut.ready)=1 rise=1
 meas tran rail_50us find v(vout) at=50u
 meas tran rail_100us find v(vout) at=100u
 meas tran substrate_a avg i(vsubstrate) from=5u to=ready_s
-let settle_from = ready_s + 35u
-let settle_to = ready_s + 45u
-meas tran settled_v avg v(vout) from=settle_from to=settle_to
+
+* settled over the last 10 us, and no value while the rail still drifts
+* 2 mV in 10 us leaves about 10 mV to go, which moves t90 by under 2 us
+meas tran earlier_v avg v(vout) from=340u to=350u
+meas tran settled_v avg v(vout) from=350u to=360u
+let drift_mv = 1000*(settled_v - earlier_v)
+if abs(drift_mv) gt 2
+  echo Error: the rail still drifts over the last 20 us
+  print drift_mv
+  quit 1
+end
+let after_ready_us = (360u - ready_s)*1e6
+
 let ninety = 0.9 * settled_v
 meas tran t90_s when v(vout)=ninety rise=1
 let t90_us = t90_s * 1e6
 let t_ready_us = ready_s * 1e6
 let substrate_ma = substrate_a * 1e3
-print t90_us t_ready_us ready_rail settled_v substrate_ma rail_50us rail_100us
+print t90_us t_ready_us ready_rail settled_v drift_mv after_ready_us substrate_ma rail_50us rail_100us
 .endc
 .end

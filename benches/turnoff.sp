@@ -2,10 +2,13 @@ active diode turn-off ahead of the current reversal
 
 .include tests/cases/turnoff_slope.spice
 
-* rail, with its decoupling
-vsupply supply 0 pwl(0 0 2u {vdd})
-rsupply supply rail 0.5
-cdecouple rail 0 10n
+* rail as the output's 220 nF and 10 mA, fed through 10 ohm, so that it rises with the pmos current
+* as in the circuit; a stiff rail falls with the current instead and moves the turn-off
+* it sits 26 mV below vdd until the pulse, whose charge brings it to vdd at the turn-off
+.include tests/cases/pickup.spice
+vsupply supply 0 pwl(0 0 2u {1.04*(vdd - 0.026)})
+rsupply supply rail 10
+xload rail 0 output_load point={vdd} current=10m
 
 * bias block, spare outputs loaded like a comparator input
 xbias rail 0 ibias ibias2 ibias3 ready kanuka_bias
@@ -13,7 +16,7 @@ xload2 ibias2 ibias2 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 nf=1 ad=2.32
 xload3 ibias3 ibias3 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 rhold hold 0 10k
 
-* core, its power pmos (five 1 mm instances, as in the bridge) and the low-side nmos of the same node
+* core, its power pmos (five 1 mm instances, as in the bridge) and the bridge's low side of both nodes
 xdut sense other rail rail 0 ibias ready hold gate kanuka_active_diode
 xpowera sense gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
 xpowerb sense gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
@@ -22,18 +25,26 @@ xpowerd sense gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=
 xpowere sense gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
 xlowa sense other 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
 xlowb sense other 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
-ctank sense 0 5.39n
+xlow_othera other sense 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
+xlow_otherb other sense 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2000.58 ps=2000.58
 
-* pickup current
-* the low side holds sense at 0 to arm the core, then 60 mA charges the tank past the rail,
-* turns the pmos on, and falls through zero at the coil slope
-.param tstart=12u trise=200n ipeak=60m thold=300n
+* tank capacitor across the two nodes, as c2 is across ac1 and ac2, so that its discharge into the
+* pmos at the end of conduction includes the other node's rise through its low side
+ctank sense other 5.39n
+
+* other held at the rail until the start, which arms the core with sense at 0, then released
+vother otherin 0 pwl(0 0 2u {vdd})
+vrelease release 0 pwl(0 0 {tstart} 0 {tstart+10n} {vdd})
+xrelease other release otherin otherin sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=4 ad=29 as=29 pd=208 ps=208
+
+* pickup current from other into sense
+* 60 mA swings the tank from -vdd past the rail, conducts for about 100 ns, and falls through zero
+* at the coil slope
+.param tstart=14u trise=200n ipeak=60m thold={2*vdd*5.39n/ipeak}
 .param t1={tstart+trise} t2={t1+thold} tzero={t2+ipeak/turnoff_slope} t3={tzero+200n}
-icoil 0 coil pwl(0 0 {tstart} 0 {t1} {ipeak} {t2} {ipeak} {t3} {-200n*turnoff_slope})
-rcoil coil 0 20k
+icoil other coil pwl(0 0 {tstart} 0 {t1} {ipeak} {t2} {ipeak} {t3} {-200n*turnoff_slope})
+rcoil coil other 20k
 vcoil coil sense 0
-vother otherin 0 pwl(0 0 2u {vdd} {tstart} {vdd} {tstart+20n} 0)
-rother otherin other 10
 
 .csparam vhalf={vdd/2} tready={tstart} tend={t3} slope={turnoff_slope} nominal={vdd/4.7u}
 

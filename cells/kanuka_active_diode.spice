@@ -9,7 +9,4 @@ xdriver decision sense other vdd vss ready hold gate kanuka_gate_driver
 * cold start
 xguard sense other vdd vss ready gate kanuka_reverse_guard
 
-* wire loads
-cwdecision decision vss 3f
-
 .ends

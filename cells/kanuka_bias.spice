@@ -15,17 +15,26 @@ xmn_wide4 gate_p gate_n source vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=
 * about 78 kohm, sets 2.5 uA a unit at tt
 xr_loop source vss vss sky130_fd_pr__res_high_po w=0.69 l=78
 
-* reference outputs
-* two units a pin, 5 uA
-xmn_out1a ibias1 gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_out1b ibias1 gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_out2a ibias2 gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_out2b ibias2 gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* comparator references
+* a gate-source voltage of the loop's own unit across one 180 um resistor, 5.3 to 7.1 uA over the
+* corners, where the loop current alone falls to 0.6 of typical at ss_cold and slows the comparators
+xmp_stack stack_top gate_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn_stack_top stack_top stack_top stack_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_stack_bottom stack_mid stack_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* wide followers work in weak inversion, so 0.07 V across them at ss_cold and 2.5 V costs only 4% of
+* the current
+xmn_follow1 ibias1 stack_top flat1 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xr_flat1 flat1 vss vss sky130_fd_pr__res_high_po w=0.35 l=180
+xmn_follow2 ibias2 stack_top flat2 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xr_flat2 flat2 vss vss sky130_fd_pr__res_high_po w=0.35 l=180
+
+* shorting comparator reference
+* two units, 5 uA
 xmn_out3a ibias3 gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_out3b ibias3 gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * rail divider
-* 250 kohm units, 1.5 uA at 3.3 V; the tap is half the rail until ready and 5/9 after
+* 250 kohm units, 1.2 uA at 3.6 V; the tap is 5/9 of the rail until ready and 2/3 after
 xr_top1 vdd top1 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xr_top2 top1 top2 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xr_top3 top2 top3 vss sky130_fd_pr__res_high_po w=0.35 l=250
@@ -33,8 +42,11 @@ xr_top4 top3 tap vss sky130_fd_pr__res_high_po w=0.35 l=250
 xr_bottom1 tap bottom1 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xr_bottom2 bottom1 bottom2 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xr_bottom3 bottom2 bottom3 vss sky130_fd_pr__res_high_po w=0.35 l=250
-xr_bottom4 bottom3 hysteresis vss sky130_fd_pr__res_high_po w=0.35 l=250
-xr_hysteresis hysteresis vss vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_bottom4 bottom3 bottom4 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_bottom5 bottom4 hysteresis vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_hysteresis1 hysteresis hysteresis1 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_hysteresis2 hysteresis1 hysteresis2 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_hysteresis3 hysteresis2 vss vss sky130_fd_pr__res_high_po w=0.35 l=250
 xmn_hysteresis hysteresis ready_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up
@@ -46,9 +58,10 @@ xmn_start_sense start gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 a
 xmn_start gate_p start gate_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * rail detector
-* quarter-unit replica of the diode, trips where the tap reaches the loop gate voltage
+* quarter-unit copy of the mirror into an nmos at about three times the diode's current density,
+* where its gate voltage spreads least over process, temperature and resistor corners
 xmp_rail rail_low gate_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn_rail rail_low tap vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_rail rail_low tap vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=8 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * current detector
 * 1.3 uA into 1.25 Mohm, 1.7 V at full current at tt and 1.1 V at ss_cold
@@ -64,9 +77,13 @@ xmp_low_pull2 current_low vss low_pull vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l
 xmn_current current_low level vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ready logic
-* long nor pullups keep ready low while its inputs are still undefined at low rail
-xmp_nor1 nor_mid rail_low vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_nor2 ready_raw current_low nor_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weak nor pullups into a gate capacitor: ready rises only once both detectors have agreed for about
+* a microsecond, so the current detector releasing before the rail detector trips as the loop starts
+* does not reach it, and it falls at once; they also keep ready low while its inputs are undefined
+xmp_nor1 nor_mid rail_low vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp_nor2 ready_raw current_low nor_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* a pmos with its well on vss, in accumulation over the whole swing, about 0.2 pF
+xmp_filter vss ready_raw vss vss sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_nor1 ready_raw rail_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_nor2 ready_raw current_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp_inv1 ready_b ready_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -59,33 +59,19 @@ xmpdrvn3 pdx hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as
 xmpdrvp1 pd0 ready vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpdrvp2 pd0 onb pdy vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpdrvp3 pdy hold vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpd1n pd1 pd0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmpd1p pd1 pd0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpd2n pg pd1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmpd2p pg pd1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmpd1n pd1 pd0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpd1p pd1 pd0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xmpd2n pg pd1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+xmpd2p pg pd1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=4 ad=8.7 as=8.7 pd=62.32 ps=62.32
 
 * output stage
 * both off while ready is low, so the gate floats onto the passive path
 xmoutn gate ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmoutp gate pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=150 l=0.5 nf=15 ad=43.5 as=43.5 pd=300.58 ps=300.58
+xmoutp gate pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=300 l=0.5 nf=30 ad=87 as=87 pd=617.4 ps=617.4
 
 * passive gate path
 * gate follows other while ready is low, so the bridge is gate-cross-coupled at cold start
 xmpassn gate readyb other vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpassp gate ready other vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire loads
-cwsensel sensel vss 2f
-cwonb onb vss 3f
-cwon on vss 2f
-cwarm arm vss 2f
-cwonlate onlate vss 2f
-cwnd0 nd0 vss 2f
-cwnd1 nd1 vss 3f
-cwnd2 nd2 vss 5f
-cwng ng vss 10f
-cwpd0 pd0 vss 3f
-cwpd1 pd1 vss 5f
-cwpg pg vss 10f
 
 .ends

@@ -82,3 +82,38 @@ The plan was reviewed before design work by reading the specification and the pl
      - serious
      - The core gets a configuration of kind analog with those two rows once it is drawn; until then the layout stands in ``signoff/pending``.
      - Not built yet.
+   * - F1
+     - The swing path of ``reverse_guard`` stays on after ``ready``: with an ac node above an NMOS threshold and its PMOS off, about the rail over 10 kohm flows from the gate driver into the other ac node. The quiescent bench held both ac nodes at vss, the one state in which the path is off, so its row passed.
+     - serious
+     - Confirmed before the fix on the schematic at tt, 3.3 V: 388.1 uA with one ac node at half the rail, against 210.3 uA with both at vss. A second NMOS in series with the swing path takes its gate from a node that ``sense`` charges through a PMOS while ``ready`` is low and that ``ready`` discharges, so the path still works from a rail near zero and is off once ``ready`` is high; an NMOS gated by the inverse of ``ready`` would not conduct below about one threshold of rail. The quiescent bench now builds the rectifier from its blocks with the controller's supply apart from the bridge's source, and takes the worst of both ac nodes low, each between the rails, and each 0.4 V above the rail with its PMOS on (failure note Swing path drawing from the driver after ready).
+     - Row quiescent at tt, 3.3 V, schematic: 226.3 uA, in the state between the rails (210.3 uA with both ac nodes at vss or one conducting); 224.3 uA, in the conducting state, in a later run with the changed comparator and bias block. Row startup passes at every corner with the fix (see F3).
+   * - F2
+     - The delay bench ramps the turn-off drop at 1.3 ohm × vdd/4.7 uH at every corner and point rather than at the circuit's own rate, and does not show which stage takes the delay.
+     - minor
+     - The efficiency bench prints the drop's fall over the 10 ns that end 4 ns before each turn-off edge (``turnoff_fall_v_us``) and its rise from the rail to each turn-on (``turnon_rise_v_us``). ``scripts/find_drives.py`` (``make drives``) records both for each corner and point in ``tests/cases/drop_slopes.spice`` with the runs that gave them: 0.83 to 1.19 V/us and 13.5 to 19.5 V/us. The delay bench is a command bench, ``benches/delay.py``, that writes these slopes into ``benches/delay.sp`` for its own corner and point, and prints the turn-off delay's stages: the comparator to its output, the lock-out and buffers to the output stage's gate, and the output stage to 50% of the power gate.
+     - Row delay, schematic: 11.76 to 17.79 ns, worst at ss_cold, 2.5 V (18.81 ns there with the former stimulus, in the run of the README); it still misses 15 ns at ss_cold (2.5 and 3.6 V) and ss_hot, 2.5 V. The comparator takes 10.4 to 16.0 ns of it, the lock-out and buffers 0.42 to 0.85 ns, the output stage 0.69 to 1.25 ns. Von 87.5 to 215.8 mV and Voff 34.6 to 103.1 mV, all above zero.
+   * - F3
+     - The startup bench settles its value over 35 to 45 us after ``ready``, one rail time constant, so t90 is taken against a rail still short of its end (2.314 V against 2.495 V at tt).
+     - serious
+     - The run lasts 360 us, about five rail time constants of 45 us (measured from the weak drive at tt, 2.5 V) after ``ready``; the settled value is the mean of the last 10 us, and the run gives no value if that differs by more than 2 mV from the 10 us before, which leaves under 2 us of error in t90.
+     - Row startup, schematic, in runs of 310 us with the drives of the former search: t90 110.0 us at ss_cold, 117.5 us at tt, 132.5 us at ss_hot and 124.5 us at ff_hot; ``ready`` at 90 to 132 us on a rail of 2.14 to 2.24 V; settled 2.461 to 2.546 V with 0.87 to 1.45 mV of drift over the last 10 us. A run of 360 us at ff_hot with the drives of the new search gave 127.1 us, ``ready`` at 133.6 us and 0.40 mV of drift.
+   * - F4
+     - The turnoff fixture puts the tank capacitor from ``sense`` to ground and feeds the rail through 0.5 ohm, so that the rail falls with the current; its nominal margin at ss_cold, 2.5 V is about 2 ns larger than the whole circuit's.
+     - serious
+     - The tank capacitor spans ``sense`` and ``other``, ``other`` has the bridge's low-side pair and is released from the rail at the start, and the rail is the output's 220 nF with 10 mA, fed through 10 ohm so that it rises with the PMOS current as in the circuit. With the capacitor across the nodes and the stiff rail, the fixture gave 6.4 ns. The efficiency bench prints ``margin_ns``, the worst time in its window from a gate's 50% rise to the coil current's zero.
+     - At ss_cold, 2.5 V without mismatch, schematic: the fixture gives 9.91 ns (12.0 ns before), and the efficiency run 9.84 ns at its worst turn-off and 10.06 ns on average. Row turn_off_yield was not rerun (see the pending list).
+   * - F5
+     - The overvoltage bench takes the rail's peak up to the first release of shorting only.
+     - serious
+     - The run lasts 200 us; the peak is the maximum over the whole run, which must hold the fifth release of shorting, or the measure fails and the run gives no value.
+     - Row overvoltage, schematic: 3.771 V at tt and 3.778 V at ss_cold, in runs of 170 us whose fifth release fell at 163.6 and 159.8 us, after which the run became 200 us long. Runs of 200 us gave 3.784 V at ff_hot, against 3.774 V up to its first release, and 3.757 V at ss_hot, with the fifth release at 163.8 and 158.3 us. All four with the drives of the new search.
+   * - F6
+     - The test of stored energy in the efficiency measurement asks only for more than 25 mW, so it passes with the capacitor's term deleted or doubled; ``efficiency.measure`` and ``find_drives.rail_slope`` have no test with a known answer.
+     - minor
+     - The test expects the load's power plus 0.39 mW of stored energy within 0.02 mW. New tests run ``efficiency.measure`` on a written run (columns in either order, drains as five BSIM magnitudes, a reverse tail that only the orientation makes reverse, swapped ac nodes, a missing column), ``rail_slope`` on a stand-in ngspice with drifts of +0.4, -0.4 and +0.8 mV a cycle, too few cycles and a failed run, and the new margin and slope figures.
+     - ``python3 -m pytest -q tests``; deleting or doubling the stored-energy term, dropping the drain orientation, or swapping the gate or ac columns in ``measure`` each fails a test.
+   * - F7
+     - The drive bench averages 30 to 40 us after a precharge to the point itself, so only about half of a drive's error shows in weak_rail and strong_rail.
+     - serious
+     - The rail starts 0.2 V below the point and runs 220 us at the weak drive and 290 us at the strong one, about five rail time constants; each value is the mean of the last 10 us and is given only if it moved less than 1 mV from the 10 us before. The stricter bench showed the drives of the former search off by the controller current that F1 removed (2.5146 V and 3.6413 V, strong_rail missed), so the drive search was run again.
+     - Rows weak_rail and strong_rail, schematic: with the drives of the former search 2.5146 V (drift 0.47 mV) and 3.6413 V (drift 0.39 mV), strong_rail missed. The run with the drives of the new search did not finish within the bench's 50 minutes on a loaded machine, so these rows are not confirmed with them.

@@ -28,6 +28,8 @@ def synthetic(cycles_count=14, reverse=None, extra_pulse_cycle=None, rail=2.5, i
         "coil_voltage": numpy.full_like(time, 2.35),
         "ready": numpy.full_like(time, rail),
         "inductance": 4.7e-6,
+        # the coil current ends side 1's conduction at 0.31 of the cycle and side 2's at 0.81
+        "coil_current": 0.05 * numpy.sin(OMEGA * time - 2 * math.pi * 0.31 + math.pi),
     }
     # drain 1 conducts from 0.2 to 0.3 of each cycle, drain 2 from 0.7 to 0.8
     for side, begin in (("1", 0.2), ("2", 0.7)):
@@ -87,8 +89,68 @@ def test_efficiency_counts_stored_energy():
     table = synthetic()
     table["vout"] = 2.5 + 0.01 * table["time"] / table["time"][-1]
     figures = cycles.efficiency(table, 250.0, 220e-9, 2.5)
-    # 10 cycles see the rail rise by 10/14 of 10 mV: 0.5 * 220 nF * ((2.5 + dv)^2 - 2.5^2) more energy
-    assert figures["pout_mw"] > 25.0
+    # the window's 10 cycles see the rail rise by 10/14 of 10 mV; the load's power alone is about
+    # 25.2 mW and the capacitor's gain of 0.5 * 220 nF * ((2.5 + dv)^2 - 2.5^2) adds 0.39 mW
+    start = figures["window_us"] * 1e-6
+    stop = start + 10e-6
+    rail_at = lambda moment: 2.5 + 0.01 * moment / table["time"][-1]
+    delivered = cycles.integral(table["time"], table["vout"] ** 2 / 250.0, start, stop)
+    stored = 0.5 * 220e-9 * (rail_at(stop) ** 2 - rail_at(start) ** 2)
+    assert stored / (stop - start) == pytest.approx(0.393e-3, rel=0.01)
+    assert figures["pout_mw"] == pytest.approx(1e3 * (delivered + stored) / (stop - start), abs=0.02)
+    assert figures["eff_pct"] == pytest.approx(100 * figures["pout_mw"] / figures["pin_mw"], rel=1e-6)
+
+
+def test_turn_off_margin_and_drop_slopes_of_a_known_run():
+    figures = cycles.efficiency(synthetic(), 250.0, 220e-9, 2.5)
+    # each gate rises at 0.3 or 0.8 of the cycle, 10 ns before the coil current's zero
+    assert figures["margin_ns"] == pytest.approx(10.0, abs=0.5)
+    # the drop 3 sin(wt) - 2.5 over 30 ns ending 5 ns before the gate leaves its low level
+    end = 0.3e-6 - cycles.FALL_GUARD
+    drop = lambda moment: 3.0 * math.sin(OMEGA * moment) - 2.5
+    fall = (drop(end - cycles.FALL_SPAN) - drop(end)) / cycles.FALL_SPAN
+    assert figures["turnoff_fall_v_us"] == pytest.approx(1e-6 * fall, rel=0.02)
+    assert 4.3 < figures["turnoff_fall_v_us"] < 5.3
+    # from the drop's zero at asin(2.5/3) to the gate's fall at 0.2 of the cycle
+    begin = math.asin(2.5 / 3.0) / OMEGA
+    rise = drop(0.2e-6) / (0.2e-6 - begin)
+    assert figures["turnon_rise_v_us"] == pytest.approx(1e-6 * rise, rel=0.02)
+
+
+def test_late_turn_off_gives_a_negative_margin():
+    table = synthetic()
+    table["coil_current"] = 0.05 * numpy.sin(OMEGA * table["time"] - 2 * math.pi * 0.29 + math.pi)
+    figures = cycles.efficiency(table, 250.0, 220e-9, 2.5)
+    assert figures["margin_ns"] == pytest.approx(-10.0, abs=0.5)
+
+
+@pytest.mark.parametrize("early, late", [(0.31, 0.305), (0.305, 0.31)])
+def test_margin_takes_the_worst_turn_off_in_either_order(early, late):
+    table = synthetic()
+    # side 1 ends at one phase and side 2 half a cycle after the other
+    first = 0.05 * numpy.sin(OMEGA * table["time"] - 2 * math.pi * early + math.pi)
+    second = 0.05 * numpy.sin(OMEGA * table["time"] - 2 * math.pi * late + math.pi)
+    phase = (table["time"] * FREQUENCY) % 1.0
+    table["coil_current"] = numpy.where((phase > 0.05) & (phase < 0.55), first, second)
+    figures = cycles.efficiency(table, 250.0, 220e-9, 2.5)
+    assert figures["margin_ns"] == pytest.approx(5.0, abs=0.5)
+
+
+def test_turn_off_margin_needs_the_coil_zero():
+    time = numpy.linspace(0, 2e-6, 4001)
+    with pytest.raises(cycles.MeasureError):
+        cycles.turn_off_margin(time, numpy.full_like(time, 0.01), "1", 1e-6)
+
+
+def test_drop_slopes_need_their_span():
+    time = numpy.linspace(0, 1e-6, 2001)
+    gate = numpy.where(time < 10e-9, 0.0, 2.5)
+    with pytest.raises(cycles.MeasureError):
+        cycles.turn_off_fall(time, -time * 1e6, gate, 2.5, 11e-9)
+    # a drop that never rises through zero ahead of the turn-on
+    gate = numpy.where(time < 0.5e-6, 2.5, 0.0)
+    with pytest.raises(cycles.MeasureError):
+        cycles.turn_on_rise(time, numpy.full_like(time, -0.1), gate, 2.5, 0.5e-6)
 
 
 def test_window_opens_after_ready():

@@ -1,0 +1,145 @@
+import importlib
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
+import crossings  # noqa: E402
+import drives  # noqa: E402
+
+BIAS = "bias sf_27: start_us=1.36, ready_rise_v=2.054, ready_fall_v=1.671, overshoot_pct=4.1, undershoot_pct=0, crossings=1"
+EFFICIENCY = ("efficiency fs_27 vdd=3.6: drive_v=0.81, eff_pct=88.5, reverse_pct=2e-05, pulses_per_cycle=1, "
+              "turnoff_fall_v_us=0.85, turnon_rise_v_us=9.7")
+FAILED = "startup ss_low_cold: ngspice: Error: the rail still drifts over the last 20 us; see /x/run.log"
+
+
+def log(tmp_path, *lines, name="run.log"):
+    path = tmp_path / name
+    path.write_text("\n".join(lines + ("Not a sign-off. Schematic of kanuka_bias; runs in /x",)) + "\n")
+    return path
+
+
+def test_results_known_answer(tmp_path):
+    results = crossings.read_results([log(tmp_path, BIAS, EFFICIENCY)])
+    assert results[("bias", "sf_27", None)]["ready_rise_v"] == 2.054
+    assert results[("bias", "sf_27", None)]["ready_fall_v"] == 1.671
+    assert results[("efficiency", "fs_27", "3.6")]["eff_pct"] == 88.5
+    assert ("efficiency", "fs_27", "2.5") not in results
+
+
+def test_failed_run_keeps_its_reason(tmp_path):
+    results = crossings.read_results([log(tmp_path, FAILED)])
+    text, complete = crossings.cell(results[("startup", "ss_low_cold", None)], [("t90_us", "t90", "us", ".1f")])
+    assert text == "failed: ngspice: Error: the rail still drifts over the last 20 us"
+    assert not complete
+
+
+@pytest.mark.parametrize("line", ["bias sf_27: start_us=abc, crossings=1", "bias sf_27: start_us=1.2, garbage",
+                                  "bias sf_27: start_us=nan"])
+def test_garbled_figures_fail(tmp_path, line):
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_results([log(tmp_path, line)])
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_results([tmp_path / "absent.log"])
+
+
+def test_result_twice_fails(tmp_path):
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_results([log(tmp_path, BIAS, name="a.log"), log(tmp_path, BIAS, name="b.log")])
+
+
+def test_table_marks_missing_and_failed(tmp_path):
+    text, complete = crossings.table(crossings.read_results([log(tmp_path, BIAS, FAILED)]))
+    assert not complete
+    assert "ready rises 2.054 V, ready falls 1.671 V" in text
+    assert "failed: ngspice: Error" in text
+    assert "not run" in text
+
+
+def test_table_complete(tmp_path):
+    results = {}
+    for bench, point, entries in crossings.ROWS:
+        for corner in crossings.CROSSINGS:
+            results[(bench, corner, point)] = {name: 1.0 for name, _, _, _ in entries}
+    text, complete = crossings.table(results)
+    assert complete
+    assert "missing" not in text and "not run" not in text
+
+
+def test_table_missing_figure_is_incomplete():
+    results = {(bench, corner, point): {name: 1.0 for name, _, _, _ in entries}
+               for bench, point, entries in crossings.ROWS for corner in crossings.CROSSINGS}
+    del results[("delay", "fs_27", None)]["voff_mv"]
+    text, complete = crossings.table(results)
+    assert not complete
+    assert "Voff missing" in text
+
+
+def test_slopes_in_volts_a_second(tmp_path):
+    lines = crossings.slope_lines(crossings.read_results([log(tmp_path, EFFICIENCY)]), tmp_path)
+    assert ".param turnoff_fall_fs_27_3p6 = 8.5e+05" in lines
+    assert ".param turnon_rise_fs_27_3p6 = 9.7e+06" in lines
+
+
+def test_slopes_missing_figure_fails(tmp_path):
+    line = "efficiency fs_27 vdd=2.5: drive_v=0.81, eff_pct=88.5, turnon_rise_v_us=9.7"
+    with pytest.raises(crossings.CrossingError):
+        crossings.slope_lines(crossings.read_results([log(tmp_path, line)]), tmp_path)
+
+
+def test_slopes_without_runs_fail(tmp_path):
+    with pytest.raises(crossings.CrossingError):
+        crossings.slope_lines(crossings.read_results([log(tmp_path, FAILED)]), tmp_path)
+
+
+def test_drives_read_back(tmp_path):
+    found = [("ss_low_cold", 3.6, 0.81234, [(0.8, -1e-3), (0.81234, 1e-5)]),
+             ("sf_27", 2.5, None, "no drive holds 2.5 V at sf_27 within 8 tries")]
+    path = tmp_path / "crossing_drives.spice"
+    path.write_text("\n".join(crossings.drive_lines(found, tmp_path)) + "\n")
+    assert drives.drive(path, "ss_low_cold", 3.6) == 0.81234
+    with pytest.raises(drives.DriveError):
+        drives.drive(path, "sf_27", 2.5)
+    with pytest.raises(drives.DriveError):
+        drives.drive(path, "ss_low_cold", 2.5)
+
+
+def test_table_command_fails_when_incomplete(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "scripts/crossings.py"), "table", str(log(tmp_path, BIAS))],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "ready rises 2.054 V" in done.stdout
+
+
+def test_efficiency_takes_the_crossing_drive(tmp_path, monkeypatch):
+    path = tmp_path / "drives.spice"
+    path.write_text(".param drive_sf_27_2p5 = 0.75500\n")
+    monkeypatch.setenv("CROSSING_DRIVES", str(path))
+    wrapper = importlib.import_module("crossing_efficiency")
+    wrapper = importlib.reload(wrapper)
+    seen = []
+    monkeypatch.setattr(wrapper.efficiency, "main",
+                        lambda: seen.append(wrapper.drives.drive(ROOT / "tests/cases/drives.spice", "sf_27", 2.5)))
+    monkeypatch.setattr(wrapper.drives, "drive", wrapper.drives.drive)
+    wrapper.main()
+    assert seen == [0.755]
+    with pytest.raises(drives.DriveError):
+        wrapper.drives.drive(ROOT / "tests/cases/drives.spice", "tt", 2.5)
+
+
+def test_delay_takes_the_crossing_slopes(tmp_path, monkeypatch):
+    path = tmp_path / "slopes.spice"
+    monkeypatch.setenv("CROSSING_SLOPES", str(path))
+    wrapper = importlib.reload(importlib.import_module("crossing_delay"))
+    seen = []
+    monkeypatch.setattr(wrapper.delay, "main", lambda: seen.append(wrapper.delay.SLOPES))
+    monkeypatch.setattr(wrapper.delay, "SLOPES", wrapper.delay.SLOPES)
+    wrapper.main()
+    assert seen == [path]

@@ -2,7 +2,7 @@
 
 kanuka-bridge is a SKY130 hard macro that rectifies a 1 MHz parallel-tuned inductive pickup into a 2.5 to 3.6 V rail at 10 mA for a batteryless radio chip. Two high-side PMOS active diodes carry the pickup current into the rail and a cross-coupled NMOS pair returns it from ground. Each active diode is switched by a folded-cascode comparator whose beta-ratio latch sets a turn-off threshold above zero, so the PMOS opens before the current reverses. A hysteretic comparator shorts the pickup through two NMOS switches when the rail rises past 3.75 V. Every device is a 5 V `g5v0d10v5` transistor or the kit's `res_high_po`.
 
-This is the first cut: the whole circuit as hand-written transistor schematics, working at every locked corner, with a bench for every transistor row. The core is not drawn yet, and the Verilog-A model is not written yet.
+The whole circuit is hand-written transistor schematics with a bench for every transistor row. The active-diode core (`kanuka_active_diode`: comparator, gate driver and reverse guard) is drawn by a gdstk script, checked in Magic and KLayout, matched by netgen, and simulated from its extracted netlist in every bench that uses it. The Verilog-A model is not written yet.
 
 ## Block diagram
 
@@ -35,7 +35,18 @@ This is the first cut: the whole circuit as hand-written transistor schematics, 
 | `kanuka_bias` | `cells/kanuka_bias.spice` | vdd vss ibias1 ibias2 ibias3 ready |
 | `kanuka_shorting_comparator` | `cells/kanuka_shorting_comparator.spice` | vdd vss vref ibias ready hold short_gate |
 
-`ready` rises once the bias current is above half its value and the rail above 2.0 V. While it is low, each PMOS gate follows the opposite ac node, and `reverse_guard` pulls the gate to the rail whenever its own ac node is below the rail, so the bridge carries no reverse current during cold start. `hold` is asserted only for shorting and turns both PMOS off before `short_gate` rises.
+`ready` rises once the bias current is above half its value and the rail above about 2.1 V, and falls below about 1.8 V. While it is low, each PMOS gate follows the opposite ac node, and `reverse_guard` pulls the gate to the rail whenever its own ac node is below the rail, so the bridge carries no reverse current during cold start; its swing path is shut once `ready` is high. `hold` is asserted only for shorting and turns both PMOS off before `short_gate` rises.
+
+Each comparator wakes when its own `sense` passes about half the rail and sleeps below it, keeping only its bias branches, so only one comparator of the pair draws its full current at any time; a sleeping comparator's output reads as off. Its reference comes from the bias block as a gate-source voltage of the beta multiplier's unit across a `res_high_po`, which holds the comparator's current within 0.87 to 1.13 of typical over the corners, where the loop current alone falls to 0.6 of typical at ss_cold.
+
+The macro's pins are those of `kanuka_rectifier`:
+
+| Pin | Direction | Domain | Range | Driven or loaded by |
+|---|---|---|---|---|
+| ac1, ac2 | inout | pickup | -0.7 V to vout + 0.3 V | the parallel-tuned pickup (L2, C2) |
+| vout | output | rail | 2.5 to 3.6 V in operation, at most 4.0 V | 220 nF and the load; supplies the controller |
+| vss | ground | | 0 V | substrate and the low-side pair |
+| vref | input | rail | 1.2 V | the reference of the chip, through 10 kohm in the benches |
 
 ## Results
 
