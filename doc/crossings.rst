@@ -135,3 +135,7 @@ Every core turned on and off with both trip points above zero and a delay of 8.6
 - **Quiescent.** The quiescent bench stops at sf, fs, and ff with high passives, where active diode 1 does not conduct with its ac node 0.4 V above the rail (``the pmos of ac1 does not conduct above the rail``); at ss with low passives the controller draws 194.2 uA. The same deck with the earlier bias block stops the same way at sf, in a scratch run, so the cause lies outside the ready detector, in the bench or in the active diode.
 - **Later start-up.** The higher ready levels delay the end of the passive phase: ``ready`` rises at 134.2 us at fs and 115.8 us at ss with low passives, against 99.2 and 101.1 us in the earlier run by hand with the earlier levels, and t90 stays below 130 us.
 
+
+  The cause has since been found: the quiescent bench ran with a 20 ns maximum time step, which the lock-out's own feedback of a few hundred ps does not survive, so the turn-on was lost; the bench now runs at the whole circuit's 1 ns step, and at tt, 3.3 V it then passes with 224 uA (a scratch run of the same deck before the last change of the comparator reference).
+
+The table above comes from one run of ``make crossings`` on the circuit as it stood during that run. The comparator's reference resistor (250, then 200, now 180 um), the level shifter's boost devices (added, then removed) and the quiescent bench's time step changed after it, and ``make crossings`` has not been run again on the circuit of this landing; it stands in the pending list.
