@@ -158,6 +158,17 @@ def fingers_of(design, block, tokens):
     return models.pop(), widths.pop(), lengths.pop()
 
 
+def gate_runs(gates):
+    """first and last finger of each run of fingers on one gate net"""
+    runs = []
+    for index, net in enumerate(gates):
+        if runs and runs[-1][2] == net:
+            runs[-1][1] = index
+        else:
+            runs.append([index, index, net])
+    return runs
+
+
 def mos(cell, design, x, block, tokens, flip=False):
     """fingers side by side from x, with the diffusion's bottom at 0; a "break" starts a new diffusion"""
     if len(tokens) == 1:
@@ -192,12 +203,7 @@ def diffusion(cell, design, x, block, tokens, flip, width, length, stubs):
         stubs.append((centre, stub_contact(cell, centre, low, high), net))
 
     # gates, one contact and poly bar for each run of fingers on one net
-    runs = []
-    for index, net in enumerate(gates):
-        if runs and runs[-1][2] == net:
-            runs[-1][1] = index
-        else:
-            runs.append([index, index, net])
+    runs = gate_runs(gates)
     for index in range(len(gates)):
         left = x + SD + index * pitch
         box(cell, "poly", left, -200, left + length, width + 240)
@@ -246,12 +252,7 @@ def latch(cell, design, x, block, tokens, upper, lower):
             contact(centre, *(vss_bar if net == "vss" else low_band))
         box(cell, "li", centre - 85, low, centre + 85, high)
         joins[net].append(centre)
-    runs = []
-    for index, net in enumerate(gates):
-        if runs and runs[-1][2] == net:
-            runs[-1][1] = index
-        else:
-            runs.append([index, index, net])
+    runs = gate_runs(gates)
     for first, last, net in runs:
         low, high = start + SD + first * pitch, start + SD + last * pitch + length
         centre = start + SD + (first + last) // 2 * pitch + length // 2
