@@ -26,11 +26,12 @@ signoff:
 
 test: all unit pending signoff
 
-# drive search on the whole circuit with the core's schematic; rewrites tests/cases/drives.spice and drop_slopes.spice
+# drive search on the whole circuit with the extracted core, as the benches run it; rewrites tests/cases/drives.spice
+# and drop_slopes.spice
 drives:
 	rm -rf build/drives
 	printf '%s\n' $(DRIVE_POINTS) | xargs -P $(JOBS) -I{} sh -c 'point={}; \
-	  signoff sim signoff/adsr.toml efficiency --corner $${point%-*} --at vdd=$${point#*-} --schematic \
+	  signoff sim signoff/adsr.toml efficiency --corner $${point%-*} --at vdd=$${point#*-} \
 	    --out build/drives/$$point -j 1 > /dev/null 2>&1 || true'
 	$(PYTHON) scripts/find_drives.py build/drives tests/cases/drives.spice --jobs $(JOBS)
 

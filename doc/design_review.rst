@@ -91,7 +91,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - The delay bench ramps the turn-off drop at 1.3 ohm × vdd/4.7 uH at every corner and point rather than at the circuit's own rate, and does not show which stage takes the delay.
      - minor
      - The efficiency bench prints the drop's fall over the 10 ns that end 4 ns before each turn-off edge (``turnoff_fall_v_us``) and its rise from the rail to each turn-on (``turnon_rise_v_us``). ``scripts/find_drives.py`` (``make drives``) records both for each corner and point in ``tests/cases/drop_slopes.spice`` with the runs that gave them: 0.83 to 1.19 V/us and 13.5 to 19.5 V/us. The delay bench is a command bench, ``benches/delay.py``, that writes these slopes into ``benches/delay.sp`` for its own corner and point, and prints the turn-off delay's stages: the comparator to its output, the lock-out and buffers to the output stage's gate, and the output stage to 50% of the power gate.
-     - Row delay, schematic: 11.76 to 17.79 ns, worst at ss_cold, 2.5 V (18.81 ns there with the former stimulus, in the run of the README); it still misses 15 ns at ss_cold (2.5 and 3.6 V) and ss_hot, 2.5 V. The comparator takes 10.4 to 16.0 ns of it, the lock-out and buffers 0.42 to 0.85 ns, the output stage 0.69 to 1.25 ns. Von 87.5 to 215.8 mV and Voff 34.6 to 103.1 mV, all above zero.
+     - Row delay, with the first cut's comparator on the schematic: 11.76 to 17.79 ns, worst at ss_cold, 2.5 V (18.81 ns there with the former stimulus). With the comparator of this landing (failure note Slow turn-off of the comparator latch): 8.12 to 9.90 ns on the schematic and 13.5 to 14.6 ns on the extracted core, worst at ss_hot, 2.5 V; on the schematic the comparator takes 7.27 to 8.36 ns, the lock-out and buffers 0.42 to 0.85 ns and the output stage 0.38 to 0.69 ns. Voff 47.8 to 108.0 mV and Von 89.4 to 164.2 mV on the schematic, all above zero; the project row voff_positive holds Voff above zero on the extracted core.
    * - F3
      - The startup bench settles its value over 35 to 45 us after ``ready``, one rail time constant, so t90 is taken against a rail still short of its end (2.314 V against 2.495 V at tt).
      - serious
@@ -101,7 +101,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - The turnoff fixture puts the tank capacitor from ``sense`` to ground and feeds the rail through 0.5 ohm, so that the rail falls with the current; its nominal margin at ss_cold, 2.5 V is about 2 ns larger than the whole circuit's.
      - serious
      - The tank capacitor spans ``sense`` and ``other``, ``other`` has the bridge's low-side pair and is released from the rail at the start, and the rail is the output's 220 nF with 10 mA, fed through 10 ohm so that it rises with the PMOS current as in the circuit. With the capacitor across the nodes and the stiff rail, the fixture gave 6.4 ns. The efficiency bench prints ``margin_ns``, the worst time in its window from a gate's 50% rise to the coil current's zero.
-     - At ss_cold, 2.5 V without mismatch, schematic: the fixture gives 9.91 ns (12.0 ns before), and the efficiency run 9.84 ns at its worst turn-off and 10.06 ns on average. Row turn_off_yield was not rerun (see the pending list).
+     - At ss_cold, 2.5 V without mismatch, schematic: the fixture gives 9.91 ns (12.0 ns before), and the efficiency run 9.84 ns at its worst turn-off and 10.06 ns on average. With the comparator of this landing and its extracted core, row turn_off_yield gives 100 of 100 samples early at ss_cold, with a margin of 28.1 ns mean and 7.7 ns rms (12.1 ns at least); the project row turn_off_margin holds the mean less three standard deviations above zero.
    * - F5
      - The overvoltage bench takes the rail's peak up to the first release of shorting only.
      - serious

@@ -22,3 +22,12 @@ Attempt 3, current only while the comparator can act
 ----------------------------------------------------
 
 Only one comparator of the pair can see its input near the rail at any time, so each now wakes when its ``sense`` passes about half the rail and sleeps otherwise, keeping only its bias branches. The awake comparator runs at 2.5 times the first cut's current (ib of 88 uA, iss of 66 uA at tt) within the same quiescent budget. Two PMOS a side lift the rising side of the level shifter until the output has followed, which took 2.9 ns off the turn-on at ss_hot, and a reset keeps a sleeping comparator's output at off. The driver's output PMOS doubled to 300 um. The scratch deck then gave 9.50 to 12.46 ns over the four corners and both output points on the schematic with estimated wire loads (worst at ss_hot and 2.5 V, with the 0.9 V/us assumed there), Voff from 44 mV (ss_cold) to 96 mV (ff_hot, 3.6 V) and 8.6 mV rms of Voff over 12 mismatch samples at ss_cold.
+
+Drawn core
+----------
+
+The first drawing of the core took the turn-off to 34.6 ns at ss_cold, because its wiring put 25 to 32 fF on each latch node against the 3 fF that the schematic had estimated. Adding only the extracted latch-node capacitance to the schematic cost 3.6 ns at tt, more than every other net together, since ``latcha`` and ``latchb`` swing apart and their mutual capacitance counts twice. The layout now draws the 17 latch units as one strip with each node's contacts on its own side, a vss bar between them and the level shifter at the strip's ends, which gives 7.9 and 10.4 fF with 0.35 fF between them; the fold sources went from 20 to 10 fingers.
+
+The level shifter's boost PMOS of attempt 3 were removed. On the extracted core they lifted ``shiftb`` while the latch had not yet flipped, so the output pulsed once, the lock-out cleared its arm and the PMOS did not turn on in that half cycle (quiescent bench at tt, 3.3 V, ac2 rising at 2 V/us). The level shifter's PMOS became 0.42/1 instead, and the comparator reference resistor went from 250 to 180 um, which raised the awake comparator's current to ib of 120 uA and iss of 90 uA at tt and the quiescent worst state to 243.9 uA.
+
+The extracted core then gives 13.5 to 14.6 ns (ss_hot, 2.5 V) at the corners' own drop slopes, against 8.1 to 9.9 ns on the schematic without wire loads (``signoff sim signoff/active_diode.toml delay``, with and without ``--schematic``).
