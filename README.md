@@ -37,7 +37,7 @@ The whole circuit is hand-written transistor schematics with a bench for every t
 
 `ready` rises once the bias current is above half its value and the rail above about 2.1 V, and falls below about 1.8 V. While it is low, each PMOS gate follows the opposite ac node, and `reverse_guard` pulls the gate to the rail whenever its own ac node is below the rail, so the bridge carries no reverse current during cold start; its swing path is shut once `ready` is high. `hold` is asserted only for shorting and turns both PMOS off before `short_gate` rises.
 
-Each comparator wakes when its own `sense` passes about half the rail and sleeps below it, keeping only its bias branches, so only one comparator of the pair draws its full current at any time; a sleeping comparator's output reads as off. Its reference comes from the bias block as a gate-source voltage of the beta multiplier's unit across a `res_high_po`, which holds the comparator's current within 0.87 to 1.13 of typical over the corners, where the loop current alone falls to 0.6 of typical at ss_cold.
+Each comparator wakes when its own `sense` passes about half the rail and sleeps below it, keeping only its bias branches, so only one comparator of the pair draws its full current at any time; a sleeping comparator's output reads as off. Its reference comes from the bias block as a gate-source voltage of the beta multiplier's unit across a `res_high_po`, which holds the comparator's current within 0.86 to 1.17 of typical over the corners, where the loop current alone falls to 0.6 of typical at ss_cold.
 
 The macro's pins are those of `kanuka_rectifier`:
 
@@ -50,27 +50,40 @@ The macro's pins are those of `kanuka_rectifier`:
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, junction areas and estimated wire loads), in the run of `signoff run signoff/adsr.toml` made by `make test`; none comes from an extracted layout or from the model. A limit is the specification's.
+Each row below names its source. The core (`kanuka_active_diode`) is simulated from its extracted layout, capacitance only, in every bench that uses it, so every whole-circuit row and both core configurations judge the extracted core; the other blocks are schematics with junction areas. None comes from the model. A limit is the specification's. The figures come from `signoff run` of both configurations in a clean clone of this landing (`.ci/run`), except where the row says otherwise.
 
-| Row | Limit | Figure | Where the worst lies | Status |
+| Row | Limit | Figure | Worst at | Source | Status |
+|---|---|---|---|---|---|
+| efficiency | at least 75% | 89.6% (89.6 to 93.8%) | ff_hot, 2.5 V | extracted core | met |
+| reverse_charge | at most 2% | 3.3e-5% | ff_hot, 3.6 V | extracted core | met |
+| one_pulse | exactly 1 | 1 | every corner and point | extracted core | met |
+| weak_rail | 2.475 to 2.525 V | 2.490 V | tt | extracted core | met |
+| strong_rail | 3.564 to 3.636 V | 3.573 V | tt | extracted core | met |
+| turn_off_yield | at least 0.98 of 100 samples | 1.00 | ss_cold | extracted core | met |
+| turn_off_margin (project) | mean less 3 sigma above 0 | 4.9 ns (28.1 ns mean, 7.7 ns rms, 12.1 ns least) | ss_cold | extracted core | met |
+| delay | at most 15 ns | 14.57 ns (12.55 to 14.57 ns) | ss_hot, 2.5 V | extracted core | met |
+| delay_stretch | at most 8 ns | 14.57 ns | ss_hot, 2.5 V | extracted core | missed (stretch) |
+| voff_positive (project) | above 0 | 47.6 mV (47.6 to 105.6 mV) | ss_cold, 2.5 V | extracted core | met |
+| overvoltage | at most 4.0 V | 3.784 V (3.765 to 3.784 V) | ff_hot | extracted core | met |
+| shorting_trip | 3.6 to 4.0 V over 30 samples | 3.735 to 3.794 V | tt | schematic | met |
+| startup | at most 200 us | 132.5 us (109.5 to 132.5 us) | ss_hot | extracted core | met |
+| bias_startup | at most 10 us | 2.20 us (0.97 to 2.20 us) | ss_cold | schematic | met |
+| quiescent | at most 250 uA | 243.9 uA | tt, 3.3 V, one PMOS conducting | extracted core | met |
+| efficiency_stretch | at least 82% | 92.2% | tt, 3.3 V | extracted core | met (stretch) |
+| model_agreement | at most 3 points | not built | | | pending |
+
+The clean-clone run was of the commit before the last drive change, and every row but the model's passed there except one point: its efficiency run at ss_cold and 3.6 V gave no value with the former drive (failure note Drive searched on the schematic core), so that point, 93.8%, comes from `signoff sim signoff/adsr.toml efficiency --corner ss_cold --at vdd=3.6` with the drive of this landing. The turn-off rows gave the same figures in the clean clone and in an earlier `signoff sim` in the work tree. DRC finds no error in Magic or KLayout, netgen matches the layout to the schematic (111 devices), and the core covers 16,181 um2.
+
+The extraction adds 4.2 to 5.0 ns to the delay. The schematic figures are from `signoff sim signoff/active_diode.toml delay --schematic`, whose schematic has no wire loads.
+
+| Corner | Schematic, 2.5 V | Extracted, 2.5 V | Schematic, 3.6 V | Extracted, 3.6 V |
 |---|---|---|---|---|
-| efficiency | at least 75% | 86.7% (86.7 to 93.2%) | ff_hot, 2.5 V | met |
-| reverse_charge | at most 2% | 3.3e-5% | ff_hot, 3.6 V | met |
-| one_pulse | exactly 1 | 1 | every corner and point | met |
-| weak_rail | 2.475 to 2.525 V | 2.496 V | tt | met |
-| strong_rail | 3.564 to 3.636 V | 3.596 V | tt | met |
-| turn_off_yield | at least 0.98 of 100 samples | 0.96 | ss_cold | missed, pending |
-| delay | at most 15 ns | 18.81 ns (12.14 to 18.81 ns) | ss_cold, 2.5 V | missed at 2.5 V, pending |
-| delay_stretch | at most 8 ns | 18.81 ns | ss_cold, 2.5 V | missed (stretch) |
-| overvoltage | at most 4.0 V | 3.786 V (3.776 to 3.786 V) | ss_hot | met |
-| shorting_trip | 3.6 to 4.0 V over 30 samples | 3.752 to 3.797 V | tt | met |
-| startup | at most 200 us | 92.0 us (87.5 to 92.0 us) | ss_hot | met |
-| bias_startup | at most 10 us | 1.81 us | ss_cold | met |
-| quiescent | at most 250 uA | 210.3 uA | tt, 3.3 V | met |
-| efficiency_stretch | at least 82% | 91.1% | tt, 3.3 V | met (stretch) |
-| model_agreement | at most 3 points | not built | | pending |
+| tt | 8.70 ns | 13.16 ns | 8.20 ns | 12.55 ns |
+| ss_cold | 8.53 ns | 13.48 ns | 8.12 ns | 12.83 ns |
+| ss_hot | 9.90 ns | 14.57 ns | 9.11 ns | 13.49 ns |
+| ff_hot | 8.92 ns | 13.08 ns | 8.34 ns | 12.69 ns |
 
-The benches print more than their rows judge. At every corner the efficiency bench settles its window within 1 mV a cycle of drift and prints the current left in the PMOS at turn-off (3.9 mA at ss_cold and 2.5 V, up to 46 mA at ff_hot and 3.6 V) and the peak drop after it. The delay bench prints Voff and Von with their signs: Voff runs from 34.5 mV (ss_cold) to 103 mV (ff_hot), Von from 87.5 mV to 216 mV. In the startup bench `ready` rises at 85 to 87 us on a rail of 2.02 to 2.12 V.
+On the schematic the comparator takes 7.27 to 8.36 ns of the turn-off, the lock-out and buffers 0.42 to 0.85 ns, and the output stage 0.38 to 0.69 ns. Voff runs from 47.6 mV (ss_cold, 2.5 V) to 105.6 mV (ff_hot, 3.6 V) on the extracted core, and Von from 88.8 to 160.4 mV. The efficiency bench prints the current left in the PMOS at turn-off, the turn-off margin against the coil current's zero and the drop's slopes into each crossing; the current left is 6.6 mA at ss_cold and 2.5 V, 26.5 mA at ff_hot and 2.5 V and 51.3 mA at ff_hot and 3.6 V (46 mA in the first cut), and the turn-off margin is 27.6 ns at ss_cold and 2.5 V. In the startup bench `ready` rises at 95 to 137 us, and the rail settles at 2.49 to 2.51 V.
 
 ## Tools
 
@@ -78,9 +91,10 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sizing tables into `build/tables` (gm/ID, inverter delay, power-device on-resistance and gate charge at each corner) |
+| `make` | builds the sizing tables into `build/tables` (gm/ID, inverter delay, power-device on-resistance and gate charge at each corner) and the core's GDS into `build/gds` |
 | `make test` | `make`, the project's unit tests, the pending list, then `signoff run` on each configuration in `signoff/` |
-| `make drives` | searches the pickup drive for each corner and output point on the whole circuit and rewrites `tests/cases/drives.spice` (about 8 minutes on 8 cores) |
+| `make drives` | searches the pickup drive for each corner and output point on the whole circuit with the extracted core, and rewrites `tests/cases/drives.spice` and the drop slopes of `tests/cases/drop_slopes.spice` (about 12 minutes on 8 cores with the schematic core; about twice that extracted, not timed) |
+| `make crossings` | runs each block's shortest bench and the efficiency bench at the crossings outside CI (`crossings/crossings.toml`) and writes their table to `build/crossings` (about an hour on two cores) |
 | `signoff sim signoff/adsr.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 CI (`.ci/run`) installs what it uses and runs `make test`.
@@ -90,27 +104,28 @@ CI (`.ci/run`) installs what it uses and runs `make test`.
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE subcircuits |
-| `benches/` | plain ngspice decks, one a bench; `efficiency.py` runs the efficiency deck for a corner's drive, and `cycles.py` measures it cycle by cycle |
-| `tests/cases/` | the pickup, the drain PNPs, the output load, the drives and the turn-off slope |
+| `layout/` | the gdstk script of the core and the script of its picture, `doc/kanuka_active_diode_layout.png` |
+| `benches/` | plain ngspice decks, one a bench; `efficiency.py` runs the efficiency deck for a corner's drive and `cycles.py` measures it cycle by cycle; `delay.py` runs the delay deck at its corner's drop slopes |
+| `tests/cases/` | the pickup, the drain PNPs, the output load, the drives, the drop slopes and the turn-off slope, each with the run that made it |
+| `tests/faults/` | the planted faults, as patches |
 | `sizing/` | the scripts of the sizing tables and small generated summaries |
-| `scripts/` | the drive search |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review and a note for each design failure |
+| `scripts/` | the drive search and the crossings' scripts |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossings outside CI |
+| `doc/` | the design review, the crossings and a note for each design failure |
 
 ## Run time
 
-Each bench runs one ngspice thread a run. The CPU time below was read from the run folders of one `.ci/run` on a clean clone on 8 cores, which took 17 minutes of wall time and 106 minutes of CPU; the sizing tables took 98 s of it. The whole circuit at tt costs 2.75 s of CPU per simulated microsecond at a 1 ns maximum time step (the efficiency run at 2.5 V), and 2.2 s in the startup run, whose passive phase is cheaper.
+Each bench runs one ngspice thread a run. The wall times below were read from the clean-clone run on 8 cores. The extracted core makes the whole circuit about twice as slow to simulate as its schematic did: a startup run of 360 us took 32 to 37 minutes, and the drive bench, which settles the rail from 0.2 V below each point over 220 and 290 us in one run, took 51 minutes and sets the end of CI. The clean-clone run took about 66 minutes in all, well over the 30 minutes that CI aims at and within the 120 minutes that it is given; the drive and startup runs are where time can be won.
 
-| Bench | Simulated | CPU per run: tt, ss_cold, ss_hot, ff_hot | Runs |
+| Bench | Simulated | Wall time per run | Runs |
 |---|---|---|---|
-| startup | 200 us | 435, 430, 432, 470 s | 4 |
-| drive | 2 x 40 us | 205 s (tt only) | 1 |
-| overvoltage | 90 us | 167, 156, 160, 168 s | 4 |
-| efficiency | 40 us | 104 to 120 s | 9 |
-| delay | one core, about 50 us | 67 to 70 s | 8 |
-| turnoff | one core | 16 s a sample (ss_cold) | 100 |
-| quiescent | 50 us | 6 s (tt only) | 1 |
-| shorting | one block | 3.6 s a sample (tt) | 30 |
-| bias | one block | 1 to 2 s | 4 |
-
-The longest whole-circuit run, startup at ff_hot, takes under 8 minutes. signoff starts the runs in the order of the locked rows, so the startup runs begin last and set the end of CI.
+| drive | 220 + 290 us | 51 min (tt only) | 1 |
+| startup | 360 us | 32 to 37 min | 4 |
+| overvoltage | 200 us | about 13 min | 4 |
+| efficiency | 40 us | about 5 min | 9 |
+| turnoff | one core | about 45 s a sample (ss_cold) | 101 |
+| delay | one core | about 3 min | 8 |
+| quiescent | 80 us | 4 min (tt only) | 1 |
+| shorting | one block | seconds a sample (tt) | 30 |
+| bias | one block | seconds | 4 |
