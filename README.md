@@ -105,7 +105,7 @@ CI (`.ci/run`) installs what it uses and runs `make test`.
 |---|---|
 | `cells/` | one block a file, hand-written SPICE subcircuits |
 | `layout/` | the gdstk script of the core and the script of its picture, `doc/kanuka_active_diode_layout.png` |
-| `benches/` | plain ngspice decks, one a bench; `efficiency.py` runs the efficiency deck for a corner's drive and `cycles.py` measures it cycle by cycle; `delay.py` runs the delay deck at its corner's drop slopes |
+| `benches/` | plain ngspice decks, one a bench; `efficiency.py` runs the efficiency deck for a corner's drive and `cycles.py` measures it cycle by cycle; `delay.py` runs the delay deck at its corner's drop slopes; `drive.py` runs the drive deck at the weak and strong points at once, each its own ngspice run |
 | `tests/cases/` | the pickup, the drain PNPs, the output load, the drives, the drop slopes and the turn-off slope, each with the run that made it |
 | `tests/faults/` | the planted faults, as patches |
 | `sizing/` | the scripts of the sizing tables and small generated summaries |
