@@ -21,12 +21,21 @@ xr_loop source vss vss sky130_fd_pr__res_high_po w=0.69 l=78
 xmp_stack stack_top gate_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmn_stack_top stack_top stack_top stack_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_stack_bottom stack_mid stack_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* wide followers work in weak inversion, so 0.07 V across them at ss_cold and 2.5 V costs only 4% of
-* the current
+* wide followers work in weak inversion; at ss_cold and 2.5 V they keep only 30 mV, which costs 6.5%
+* of the current, and below 2.5 V the reference falls with the rail
 xmn_follow1 ibias1 stack_top flat1 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xr_flat1 flat1 vss vss sky130_fd_pr__res_high_po w=0.35 l=180
 xmn_follow2 ibias2 stack_top flat2 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xr_flat2 flat2 vss vss sky130_fd_pr__res_high_po w=0.35 l=180
+
+* high-rail shunts
+* the comparators' fold switches drop less at a high rail, which raises ib and voff; these take 1.9 uA
+* off the reference at ff_hot and 3.6 V, 0.8 uA at ss_hot and nothing at 2.5 V
+* they grow fast above 3.6 V, to 5.4 uA at ff_hot and 4.0 V, and the delay passes 15 ns at 3.8 V
+xmp_shunt1_top shunt1 shunt1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_shunt1_bottom flat1 flat1 shunt1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_shunt2_top shunt2 shunt2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_shunt2_bottom flat2 flat2 shunt2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * shorting comparator reference
 * two units, 5 uA

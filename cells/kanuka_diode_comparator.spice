@@ -12,8 +12,9 @@ xmcasref cbias cbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.9 l=2 nf=1 ad=0.26
 xmcassink cbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * wake on the input
-* awake only while sense is above about half the rail, so the idle comparator of the pair draws
-* only its bias branches; sense passes half the rail 90 ns or more before each turn-on
+* awake only while sense is above 0.51 to 0.61 of the rail, so the idle comparator of the pair draws
+* only its bias branches; it wakes 55 to 62 ns before sense reaches the rail at the weak and strong
+* drives, and 34 to 47 ns before at twice the strong drive
 xmwakep asleep inp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmwaken asleep inp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmawakep awake asleep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -28,7 +29,8 @@ xmtail tailswitch nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=45 l=2 nf=1 ad=13
 xmtailon tail awake tailswitch vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * fold sources
-* ib 20 times the reference, 120 uA each at tt; the latch gets 2 ib - iss, which sets its speed
+* 20 times the reference by size, but the switches' 30 mV leaves ib at 93 uA at tt and lets it rise
+* with the rail; the latch gets 2 ib - iss, which sets its speed
 xmfold1 fold1 ibias foldtop1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=3 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8
 xmfold2 fold2 ibias foldtop2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=3 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8
 xmfoldon1 foldtop1 asleep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
