@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification and the plan and working cases by hand; nothing was simulated in the review itself. A second reading of the plan added S1 to S4. Each row gives the failing case, its severity, the fix or the reason for none, and the bench or run that covers it. The figures that these runs gave are in the README's table of results.
+The plan was reviewed before design work by reading the specification and the plan and working cases by hand; nothing was simulated in the review itself. A second reading of the plan added S1 to S4, and the review of the first landing added F1 to F7. The later change of the architecture (the comparator's sleep below its wake level and its reference from a gate-source voltage across a resistor) was reviewed in the same way from the specification, the plan and the changed cells, this time with ngspice runs of the extracted core, which gave A1 to A5. Each row gives the failing case, its severity, the fix or the reason for none, and the bench or run that covers it. The figures that these runs gave are in the README's table of results.
 
 .. list-table::
    :header-rows: 1
@@ -116,4 +116,31 @@ The plan was reviewed before design work by reading the specification and the pl
      - The drive bench averages 30 to 40 us after a precharge to the point itself, so only about half of a drive's error shows in weak_rail and strong_rail.
      - serious
      - The rail starts 0.2 V below the point and runs 220 us at the weak drive and 290 us at the strong one, about five rail time constants; each value is the mean of the last 10 us and is given only if it moved less than 1 mV from the 10 us before. The stricter bench showed the drives of the former search off by the controller current that F1 removed (2.5146 V and 3.6413 V, strong_rail missed), so the drive search was run again.
-     - Rows weak_rail and strong_rail, schematic: with the drives of the former search 2.5146 V (drift 0.47 mV) and 3.6413 V (drift 0.39 mV), strong_rail missed. The run with the drives of the new search did not finish within the bench's 50 minutes on a loaded machine, so these rows are not confirmed with them.
+     - Rows weak_rail and strong_rail, schematic: with the drives of the former search 2.5146 V (drift 0.47 mV) and 3.6413 V (drift 0.39 mV), strong_rail missed. With the drives of the new search the extracted core gives 2.490 V (drift 0.36 mV) and 3.573 V (drift 0.26 mV) in ``signoff sim signoff/adsr.toml drive --corner tt``, which now runs the two points at once.
+   * - A1
+     - With one ac node held between the rails where its comparator wakes, the awake comparator and the crowbar current of the inverters on ``sense`` draw more than 250 uA at tt and 3.3 V. The quiescent bench held the node at half the rail, just below the wake level, so the row passed.
+     - serious
+     - Confirmed: a scratch DC sweep of the extracted core at tt, 3.3 V stays above 250 uA from 1.90 to 2.28 V of ac1. The quiescent bench now steps each ac node from 0.40 to 0.80 of the rail, in steps of 0.025 of the rail from 0.50 to 0.70. The circuit is not mended yet, so the row stands in the pending list.
+     - Row quiescent, extracted core: 279.7 uA at 0.60 of the rail, 241 to 244 uA with a node above the wake band and 60.6 uA with both nodes at vss (``signoff sim signoff/adsr.toml quiescent --corner tt``).
+   * - A2
+     - The fold switches sit in the fold sources' source leads. As they close at wake, the step couples through the fold sources' gate capacitance onto ``ibias`` and pulls the mirror's source-gate voltage down by 170 to 230 mV for about 150 ns, while the turn-on follows the wake by 34 to 62 ns. The delay bench wakes the core at least 130 ns ahead and does not see it.
+     - erodes a margin
+     - No fix yet. In scratch copies of the efficiency deck the turn-on stays within 15 ns at the rows' drives (10.8 ns at ss_hot, 2.5 V), but at twice the strong drive from zero at ss_hot it takes 24.9 ns on a 2.40 V rail, 20.8 ns at 2.61 V and 17.6 ns at 2.83 V, and the core alone with a 22 V/us edge takes 18.5 ns when woken 44 ns ahead against 9.6 ns when woken 617 ns ahead. Switches at the fold sources' drains would keep the mirror biased, but they also change Voff at every corner (attempt 3 of failure note Current left at turn-off at ff_hot and 3.6 V) and need a new drawing of the core, so the item stands in the pending list.
+     - Scratch runs of the extracted core at ss_hot and ss_cold; no bench yet.
+   * - A3
+     - The 30 mV across each fold switch cuts ib to 93 uA at tt instead of the 116 uA of the mirror's ratio, so the latch gets 34% less current at tt and 39% less at ss_cold, and the switch's drop falls as the rail rises, which carries the rail into ib and Voff.
+     - erodes a margin
+     - The comments now give the measured ib. The rail's share of Voff is taken out near 3.6 V by shunts on the comparator references (failure note Current left at turn-off at ff_hot and 3.6 V). The cure that removes it is the same as for A2.
+     - Rows delay and voff_positive of ``signoff/active_diode.toml``; ``efficiency`` prints ``off_current_ma``, 45.6 mA at ff_hot and 3.6 V with the shunts against 51.3 mA before.
+   * - A4
+     - At ss_cold and 2.5 V the reference's followers keep only 30 mV, so below 2.5 V the reference follows the rail (about 4 uA/V) and the comparator slows. The nominal turn-off margin at the weak drive falls from about 28 ns at 2.5 V to 12.9 ns at 2.19 V, 4.7 ns at 2.05 V and 1.2 ns at 1.96 V, against 7.7 ns rms over mismatch.
+     - erodes a margin
+     - No fix yet. The rail passes below 2.5 V only during start-up, after ``ready`` and before the rail settles, and the startup row holds at every corner. A lower source-gate voltage in the comparator's mirror, or a reference from one gate-source voltage with a shorter resistor, would keep 150 mV on the followers. The item stands in the pending list.
+     - Scratch DC sweep of the bias block with a comparator load at ss_cold and a scratch run of the efficiency deck from a 1.95 V rail with ``ready`` high, extracted core; no bench yet.
+   * - A5
+     - The comparator's comments put its wake at half the rail and 90 ns or more ahead of each turn-on, and the followers' headroom at 70 mV.
+     - minor
+     - Corrected from the runs: the wake lies at 0.51 to 0.61 of the rail, 55 to 62 ns ahead of ``sense`` reaching the rail at the weak and strong drives and 34 to 47 ns at twice the strong drive, and the followers keep 30 mV at ss_cold and 2.5 V.
+     - Scratch DC sweep of the wake inverter over the corners and both rails; the efficiency runs.
+
+The same review found no false pulse from the wake or the sleep while ``sense`` stays below the rail (ss_cold and ff_hot, with fast edges and at twice the strong drive), a start-up of the new reference in 2.22 us at ss_cold with one crossing and 5.9% overshoot after a dip, and both comparators asleep with ``hold`` leading ``short_gate`` through the shorting phase.
