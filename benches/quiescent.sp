@@ -15,42 +15,50 @@ rsupply supply vout 10m
 
 * ac nodes through 1 ohm: both low, then each in turn stepped between the rails and taken above
 * the rail by 0.4 V, past Von; its pmos then carries about 0.17 A with the drop still above Voff
-* the steps are finest from half the rail to 0.7 of it, where the comparator wakes and the inverters
-* on sense draw their crowbar current
-.param settle=5u hold=1.5u step=3u levels=13
+* the steps are finest around 0.42 of the rail, where the comparator wakes at tt and the inverters on
+* sense draw their crowbar current
+.param settle=5u hold=1.5u step=3u levels=17
 .param t_mid1=30u t_high1={t_mid1 + levels*step} t_low1={t_high1 + 10u} t_mid2={t_low1 + 10u}
 .param t_high2={t_mid2 + levels*step} t_end={t_high2 + 10u}
 .param above={vdd + 0.4}
 vac1 ac1in 0 pwl(0 0 {t_mid1} 0
-+ {t_mid1 + 0*step + 0.1u} {0.40*vdd} {t_mid1 + 1*step} {0.40*vdd}
-+ {t_mid1 + 1*step + 0.1u} {0.45*vdd} {t_mid1 + 2*step} {0.45*vdd}
-+ {t_mid1 + 2*step + 0.1u} {0.50*vdd} {t_mid1 + 3*step} {0.50*vdd}
-+ {t_mid1 + 3*step + 0.1u} {0.525*vdd} {t_mid1 + 4*step} {0.525*vdd}
-+ {t_mid1 + 4*step + 0.1u} {0.55*vdd} {t_mid1 + 5*step} {0.55*vdd}
-+ {t_mid1 + 5*step + 0.1u} {0.575*vdd} {t_mid1 + 6*step} {0.575*vdd}
-+ {t_mid1 + 6*step + 0.1u} {0.60*vdd} {t_mid1 + 7*step} {0.60*vdd}
-+ {t_mid1 + 7*step + 0.1u} {0.625*vdd} {t_mid1 + 8*step} {0.625*vdd}
-+ {t_mid1 + 8*step + 0.1u} {0.65*vdd} {t_mid1 + 9*step} {0.65*vdd}
-+ {t_mid1 + 9*step + 0.1u} {0.675*vdd} {t_mid1 + 10*step} {0.675*vdd}
-+ {t_mid1 + 10*step + 0.1u} {0.70*vdd} {t_mid1 + 11*step} {0.70*vdd}
-+ {t_mid1 + 11*step + 0.1u} {0.75*vdd} {t_mid1 + 12*step} {0.75*vdd}
-+ {t_mid1 + 12*step + 0.1u} {0.80*vdd} {t_mid1 + 13*step} {0.80*vdd}
++ {t_mid1 + 0*step + 0.1u} {0.30*vdd} {t_mid1 + 1*step} {0.30*vdd}
++ {t_mid1 + 1*step + 0.1u} {0.35*vdd} {t_mid1 + 2*step} {0.35*vdd}
++ {t_mid1 + 2*step + 0.1u} {0.375*vdd} {t_mid1 + 3*step} {0.375*vdd}
++ {t_mid1 + 3*step + 0.1u} {0.3875*vdd} {t_mid1 + 4*step} {0.3875*vdd}
++ {t_mid1 + 4*step + 0.1u} {0.40*vdd} {t_mid1 + 5*step} {0.40*vdd}
++ {t_mid1 + 5*step + 0.1u} {0.4125*vdd} {t_mid1 + 6*step} {0.4125*vdd}
++ {t_mid1 + 6*step + 0.1u} {0.425*vdd} {t_mid1 + 7*step} {0.425*vdd}
++ {t_mid1 + 7*step + 0.1u} {0.4375*vdd} {t_mid1 + 8*step} {0.4375*vdd}
++ {t_mid1 + 8*step + 0.1u} {0.45*vdd} {t_mid1 + 9*step} {0.45*vdd}
++ {t_mid1 + 9*step + 0.1u} {0.4625*vdd} {t_mid1 + 10*step} {0.4625*vdd}
++ {t_mid1 + 10*step + 0.1u} {0.475*vdd} {t_mid1 + 11*step} {0.475*vdd}
++ {t_mid1 + 11*step + 0.1u} {0.50*vdd} {t_mid1 + 12*step} {0.50*vdd}
++ {t_mid1 + 12*step + 0.1u} {0.55*vdd} {t_mid1 + 13*step} {0.55*vdd}
++ {t_mid1 + 13*step + 0.1u} {0.60*vdd} {t_mid1 + 14*step} {0.60*vdd}
++ {t_mid1 + 14*step + 0.1u} {0.65*vdd} {t_mid1 + 15*step} {0.65*vdd}
++ {t_mid1 + 15*step + 0.1u} {0.70*vdd} {t_mid1 + 16*step} {0.70*vdd}
++ {t_mid1 + 16*step + 0.1u} {0.80*vdd} {t_mid1 + 17*step} {0.80*vdd}
 + {t_high1 + 1u} {above} {t_low1} {above} {t_low1 + 1u} 0 {t_end} 0)
 rac1 ac1in ac1 1
 vac2 ac2in 0 pwl(0 0 {t_mid2} 0
-+ {t_mid2 + 0*step + 0.1u} {0.40*vdd} {t_mid2 + 1*step} {0.40*vdd}
-+ {t_mid2 + 1*step + 0.1u} {0.45*vdd} {t_mid2 + 2*step} {0.45*vdd}
-+ {t_mid2 + 2*step + 0.1u} {0.50*vdd} {t_mid2 + 3*step} {0.50*vdd}
-+ {t_mid2 + 3*step + 0.1u} {0.525*vdd} {t_mid2 + 4*step} {0.525*vdd}
-+ {t_mid2 + 4*step + 0.1u} {0.55*vdd} {t_mid2 + 5*step} {0.55*vdd}
-+ {t_mid2 + 5*step + 0.1u} {0.575*vdd} {t_mid2 + 6*step} {0.575*vdd}
-+ {t_mid2 + 6*step + 0.1u} {0.60*vdd} {t_mid2 + 7*step} {0.60*vdd}
-+ {t_mid2 + 7*step + 0.1u} {0.625*vdd} {t_mid2 + 8*step} {0.625*vdd}
-+ {t_mid2 + 8*step + 0.1u} {0.65*vdd} {t_mid2 + 9*step} {0.65*vdd}
-+ {t_mid2 + 9*step + 0.1u} {0.675*vdd} {t_mid2 + 10*step} {0.675*vdd}
-+ {t_mid2 + 10*step + 0.1u} {0.70*vdd} {t_mid2 + 11*step} {0.70*vdd}
-+ {t_mid2 + 11*step + 0.1u} {0.75*vdd} {t_mid2 + 12*step} {0.75*vdd}
-+ {t_mid2 + 12*step + 0.1u} {0.80*vdd} {t_mid2 + 13*step} {0.80*vdd}
++ {t_mid2 + 0*step + 0.1u} {0.30*vdd} {t_mid2 + 1*step} {0.30*vdd}
++ {t_mid2 + 1*step + 0.1u} {0.35*vdd} {t_mid2 + 2*step} {0.35*vdd}
++ {t_mid2 + 2*step + 0.1u} {0.375*vdd} {t_mid2 + 3*step} {0.375*vdd}
++ {t_mid2 + 3*step + 0.1u} {0.3875*vdd} {t_mid2 + 4*step} {0.3875*vdd}
++ {t_mid2 + 4*step + 0.1u} {0.40*vdd} {t_mid2 + 5*step} {0.40*vdd}
++ {t_mid2 + 5*step + 0.1u} {0.4125*vdd} {t_mid2 + 6*step} {0.4125*vdd}
++ {t_mid2 + 6*step + 0.1u} {0.425*vdd} {t_mid2 + 7*step} {0.425*vdd}
++ {t_mid2 + 7*step + 0.1u} {0.4375*vdd} {t_mid2 + 8*step} {0.4375*vdd}
++ {t_mid2 + 8*step + 0.1u} {0.45*vdd} {t_mid2 + 9*step} {0.45*vdd}
++ {t_mid2 + 9*step + 0.1u} {0.4625*vdd} {t_mid2 + 10*step} {0.4625*vdd}
++ {t_mid2 + 10*step + 0.1u} {0.475*vdd} {t_mid2 + 11*step} {0.475*vdd}
++ {t_mid2 + 11*step + 0.1u} {0.50*vdd} {t_mid2 + 12*step} {0.50*vdd}
++ {t_mid2 + 12*step + 0.1u} {0.55*vdd} {t_mid2 + 13*step} {0.55*vdd}
++ {t_mid2 + 13*step + 0.1u} {0.60*vdd} {t_mid2 + 14*step} {0.60*vdd}
++ {t_mid2 + 14*step + 0.1u} {0.65*vdd} {t_mid2 + 15*step} {0.65*vdd}
++ {t_mid2 + 15*step + 0.1u} {0.70*vdd} {t_mid2 + 16*step} {0.70*vdd}
++ {t_mid2 + 16*step + 0.1u} {0.80*vdd} {t_mid2 + 17*step} {0.80*vdd}
 + {t_high2 + 1u} {above} {t_end} {above})
 rac2 ac2in ac2 1
 

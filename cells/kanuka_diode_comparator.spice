@@ -12,11 +12,11 @@ xmcasref cbias cbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.9 l=2 nf=1 ad=0.26
 xmcassink cbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * wake on the input
-* awake only while sense is above 0.51 to 0.61 of the rail, so the idle comparator of the pair draws
-* only its bias branches; it wakes 55 to 62 ns before sense reaches the rail at the weak and strong
-* drives, and 34 to 47 ns before at twice the strong drive
-xmwakep asleep inp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwaken asleep inp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* awake only while sense is above about 0.42 of the rail at tt, so the idle comparator of the pair
+* draws only its bias branches; long inverter devices keep the crowbar current small while sense
+* rests near that level
+xmwakep asleep inp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwaken asleep inp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmawakep awake asleep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmawaken awake asleep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -1,9 +1,9 @@
 .subckt kanuka_gate_driver in sense other vdd vss ready hold gate
 
 * re-arm detector
-* about vdd/2 with the wide pmos
-xmsensen sensel sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsensep sensel sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 0.42 of the rail at tt; long devices keep its crowbar current small near that level
+xmsensen sensel sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsensep sensel sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * on latch
 * onb = not(in and (arm or on)), so a turn-on holds itself after arm clears
