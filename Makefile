@@ -38,23 +38,22 @@ drives:
 clean:
 	rm -rf build
 
-# each block's shortest bench and the efficiency bench at the crossings outside CI, on the schematic;
+# each block's shortest bench and the efficiency bench at the crossings outside CI, with the extracted core;
 # rewrites tests/cases/crossing_drives.spice and crossing_slopes.spice, and writes the table to build/crossings
 CROSSINGS := sf_27,fs_27,ss_low_cold,ff_high_hot
 CROSSING_POINTS := sf_27-2.5 sf_27-3.6 fs_27-2.5 fs_27-3.6 ss_low_cold-2.5 ss_low_cold-3.6 ff_high_hot-2.5 ff_high_hot-3.6
 CROSSING_RUNS := build/crossings
 
 .PHONY: crossings
-crossings:
+crossings: layout
 	rm -rf $(CROSSING_RUNS)
 	mkdir -p $(CROSSING_RUNS)
 	@status=0; \
 	signoff sim crossings/crossings.toml bias shorting quiescent startup --corner $(CROSSINGS) \
 	  --out $(CROSSING_RUNS)/blocks -j $(JOBS) > $(CROSSING_RUNS)/blocks.log 2>&1 || status=1; \
-	for point in $(CROSSING_POINTS); do \
+	printf '%s\n' $(CROSSING_POINTS) | xargs -P $(JOBS) -I{} sh -c 'point={}; \
 	  CROSSING_DRIVES=$(CROSSING_RUNS)/no_drives.spice signoff sim crossings/crossings.toml efficiency \
-	    --corner $${point%-*} --at vdd=$${point#*-} --out $(CROSSING_RUNS)/search/$$point -j 1 > /dev/null 2>&1; \
-	done; \
+	    --corner $${point%-*} --at vdd=$${point#*-} --out $(CROSSING_RUNS)/search/$$point -j 1 > /dev/null 2>&1 || true'; \
 	$(PYTHON) scripts/crossings.py drives $(CROSSING_RUNS)/search tests/cases/crossing_drives.spice --jobs $(JOBS) \
 	  > $(CROSSING_RUNS)/search.log 2>&1 || status=1; \
 	signoff sim crossings/crossings.toml efficiency --corner $(CROSSINGS) --at vdd=2.5,3.6 \

@@ -28,15 +28,6 @@ xr_flat1 flat1 vss vss sky130_fd_pr__res_high_po w=0.35 l=180
 xmn_follow2 ibias2 stack_top flat2 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xr_flat2 flat2 vss vss sky130_fd_pr__res_high_po w=0.35 l=180
 
-* high-rail shunts
-* the comparators' fold switches drop less at a high rail, which raises ib and voff; these take 1.9 uA
-* off the reference at ff_hot and 3.6 V, 0.8 uA at ss_hot and nothing at 2.5 V
-* they grow fast above 3.6 V, to 5.4 uA at ff_hot and 4.0 V, and the delay passes 15 ns at 3.8 V
-xmp_shunt1_top shunt1 shunt1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_shunt1_bottom flat1 flat1 shunt1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_shunt2_top shunt2 shunt2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_shunt2_bottom flat2 flat2 shunt2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 * shorting comparator reference
 * two units, 5 uA
 xmn_out3a ibias3 gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

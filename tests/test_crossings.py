@@ -143,3 +143,74 @@ def test_delay_takes_the_crossing_slopes(tmp_path, monkeypatch):
     monkeypatch.setattr(wrapper.delay, "SLOPES", wrapper.delay.SLOPES)
     wrapper.main()
     assert seen == [path]
+
+
+def shortened(tmp_path, log_lines, more=2):
+    folder = tmp_path / "blocks/spec/bias/sf_27"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("\n".join(log_lines) + "\n")
+    line = "bias sf_27: start_us=1.36, ready_rise_v=2.054 and %d more" % more
+    path = tmp_path / "blocks.log"
+    path.write_text(f"{line}\nNot a sign-off. Schematic of kanuka_bias; runs in {tmp_path}/blocks/spec\n")
+    return path
+
+
+def test_shortened_line_reads_its_run_log(tmp_path):
+    path = shortened(tmp_path, ["start_us = 1.36", "ready_rise_v = 2.054", "ready_fall_v = 1.671",
+                                "settled_v           =  2.49 from=  3.5e-04 to=  3.6e-04", "crossings = 3"], more=3)
+    result = crossings.read_results([path])[("bias", "sf_27", None)]
+    assert result["ready_rise_v"] == 2.054
+    assert result["ready_fall_v"] == 1.671
+    assert result["settled_v"] == 2.49
+    assert result["crossings"] == 3
+
+
+@pytest.mark.parametrize("log_lines", [["start_us = 1.36", "ready_fall_v = 1.671"],
+                                       ["ready_fall_v = 1.671", "crossings = 1", "overshoot_pct = 4.1"],
+                                       ["ready_fall_v = 1.671", "crossings = abc"]])
+def test_shortened_line_with_wrong_log_fails(tmp_path, log_lines):
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_results([shortened(tmp_path, log_lines)])
+
+
+def test_shortened_line_without_log_fails(tmp_path):
+    path = tmp_path / "blocks.log"
+    path.write_text("bias sf_27: start_us=1.36 and 2 more\nNot a sign-off. Schematic of kanuka_bias; runs in "
+                    f"{tmp_path}/absent\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_results([path])
+    path.write_text("bias sf_27: start_us=1.36 and 2 more\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_results([path])
+
+
+def test_failure_ending_in_more_stays_a_failure(tmp_path):
+    line = "startup sf_27: ngspice: Error: a, b, c, d, e and 2 more"
+    results = crossings.read_results([log(tmp_path, line)])
+    assert results[("startup", "sf_27", None)] == "ngspice: Error: a, b, c, d, e and 2 more"
+
+
+def test_figure_printed_twice_keeps_its_range(tmp_path):
+    line = "quiescent sf_27: low_a=5.3992e-05, level_a=0.00021348..5.9957e-05, iq_ua=213.48"
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_results([log(tmp_path, line)])
+    line = "quiescent sf_27: low_a=5.3992e-05, level_a=5.9957e-05..0.00021348, iq_ua=213.48, extra_ns=none"
+    result = crossings.read_results([log(tmp_path, line)])[("quiescent", "sf_27", None)]
+    assert result["level_a"] == (5.9957e-05, 0.00021348)
+    assert result["iq_ua"] == 213.48
+    assert "extra_ns" not in result
+    text, complete = crossings.cell(result, [("level_a", "level", "A", ".3g"), ("extra_ns", "extra", "ns", ".1f")])
+    assert text == "level 6e-05 to 0.000213 A, extra missing"
+    assert not complete
+
+
+@pytest.mark.parametrize("value", ["1.2..abc", "1.2..nan", "1.2...3"])
+def test_garbled_range_fails(tmp_path, value):
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_results([log(tmp_path, f"quiescent sf_27: level_a={value}")])
+
+
+def test_slopes_from_a_range_fail(tmp_path):
+    line = "efficiency fs_27 vdd=2.5: eff_pct=88.5, turnoff_fall_v_us=0.8..0.9, turnon_rise_v_us=9.7"
+    with pytest.raises(crossings.CrossingError):
+        crossings.slope_lines(crossings.read_results([log(tmp_path, line)]), tmp_path)
