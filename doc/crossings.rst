@@ -51,7 +51,7 @@ Not run at the crossings: the overvoltage and drive benches, the turn-off yield 
 Results
 -------
 
-The table comes from ``make crossings JOBS=3``, with the core extracted from its layout, on the circuit as it stood during that run, whose bias block carried the high-rail shunts. The schematics of the comparator and the gate driver and the quiescent bench have changed since, and the crossings have not been run on them. The drives are those that this run's search found, and the delay runs at the drop slopes of this run's efficiency runs at 2.5 V. Every simulation of the run completed, but its table step stopped on the printout of two benches (see Findings), so the table was written by that step again, over the logs of the same run, once the script read them.
+The table comes from ``make crossings JOBS=3``, with the core extracted from its layout, on the circuit as it stood during that run, whose bias block carried high-rail shunts on the comparator references (failure note Current left at turn-off at ff_hot and 3.6 V). The first finding below took the shunts out again; they carry under 1 nA at 2.5 V, so they bear only on the 3.6 V figures. The inverters on ``sense`` of the comparator and the gate driver and the quiescent bench have also changed since (failure note Quiescent current in the comparator's wake band), and the crossings have not been run on the final circuit. The drives are those that this run's search found, and the delay runs at the drop slopes of this run's efficiency runs at 2.5 V. Every simulation of the run completed, but its table step stopped on the printout of two benches (see Findings), so the table was written by that step again, over the logs of the same run, once the script read them.
 
 .. list-table::
    :header-rows: 1
@@ -142,12 +142,12 @@ The efficiency run at each crossing also prints the current left in the PMOS at 
 Findings
 --------
 
-At every crossing the bias loop started within 2 us with one crossing of its settled current, shorting tripped at 3.760 to 3.765 V and released at 3.618 to 3.627 V, the rail rose from zero to 90% of its settled value within 128 us, and every efficiency run held its point with one pulse a half cycle, at 90.0 to 93.0%, with a reverse charge of at most 3.4e-5%. The core turned on and off at 2.5 V with both trip points above zero and a delay of 12.39 to 14.35 ns. One row of the specification fails at a crossing. The findings below give it and each departure from the plan.
+At every crossing the bias loop started within 2 us with one crossing of its settled current, shorting tripped at 3.760 to 3.765 V and released at 3.618 to 3.627 V, the rail rose from zero to 90% of its settled value within 128 us, and every efficiency run held its point with one pulse a half cycle, at 90.0 to 93.0%, with a reverse charge of at most 3.4e-5%. The core turned on and off at 2.5 V with both trip points above zero and a delay of 12.39 to 14.35 ns. One row of the specification failed at a crossing, through a change that has since been taken out. The findings below give it and each departure from the plan.
 
-- **Delay at ff with high passives and 3.6 V.** The target runs the delay at 2.5 V only. Scratch runs of the same bench at 3.6 V on the extracted core (``signoff sim crossings/crossings.toml delay --corner CROSSING --at vdd=3.6``, at this run's drop slopes) give 22.58 ns at ff_high_hot, above the 15 ns of the specification's delay row, with a turn-on of 20.29 ns and Voff of 72.0 mV. The other crossings stay below it at 3.6 V (13.39 ns at sf_27, 12.88 ns at fs_27 and 10.96 ns at ss_low_cold). The cause is the bias block's high-rail shunts, which take current off the comparator reference. In a scratch run of the bias block alone at ff_high_hot, into a diode-connected PMOS load as in the delay bench, the reference is 4.78 uA at 2.5 V and 2.79 uA at 3.6 V, against 4.86 uA at 3.6 V with the shunts taken out. The delay deck of the same point with the shunts taken out gives 14.49 ns (turn-on 7.94 ns, Voff 89.6 mV). This is a fault of the circuit, not of the bench.
-- **Late turn-off at ff with high passives and 3.6 V.** In this run's efficiency bench at that point each PMOS turns off 5.6 ns after the coil current's zero, with 8.6 mA still in the PMOS and a drop of 32 mV after the turn-off. The PMOS current itself crosses zero 11.8 ns after the turn-off, read from the same run's waveforms, so the reverse charge stays at 3.4e-5%, but the turn-off keeps little time in hand. Scratch runs of the same deck place the cause in the same shunts. At this run's drive the deck with the shunts taken out turns the PMOS off 52.0 ns ahead of the coil current's zero with 41.7 mA left, and at a higher drive of 0.8023 V the deck with the shunts still turns it off 9.3 ns late with 8.1 mA.
+- **Delay at ff with high passives and 3.6 V.** The target runs the delay at 2.5 V only. Scratch runs of the same bench at 3.6 V on the extracted core (``signoff sim crossings/crossings.toml delay --corner CROSSING --at vdd=3.6``, at this run's drop slopes) give 22.58 ns at ff_high_hot, above the 15 ns of the specification's delay row, with a turn-on of 20.29 ns and Voff of 72.0 mV. The other crossings stay below it at 3.6 V (13.39 ns at sf_27, 12.88 ns at fs_27 and 10.96 ns at ss_low_cold). The cause is the bias block's high-rail shunts, which take current off the comparator reference. In a scratch run of the bias block alone at ff_high_hot, into a diode-connected PMOS load as in the delay bench, the reference is 4.78 uA at 2.5 V and 2.79 uA at 3.6 V, against 4.86 uA at 3.6 V with the shunts taken out. The delay deck of the same point with the shunts taken out gives 14.49 ns (turn-on 7.94 ns, Voff 89.6 mV). This was a fault of the circuit, not of the bench, and the shunts were taken out of the design.
+- **Late turn-off at ff with high passives and 3.6 V.** In this run's efficiency bench at that point each PMOS turns off 5.6 ns after the coil current's zero, with 8.6 mA still in the PMOS and a drop of 32 mV after the turn-off. The PMOS current itself crosses zero 11.8 ns after the turn-off, read from the same run's waveforms, so the reverse charge stays at 3.4e-5%, but the turn-off keeps little time in hand. Scratch runs of the same deck place the cause in the same shunts, now taken out. At this run's drive the deck with the shunts taken out turns the PMOS off 52.0 ns ahead of the coil current's zero with 41.7 mA left, and at a higher drive of 0.8023 V the deck with the shunts still turns it off 9.3 ns late with 8.1 mA.
 - **Rail at ff with high passives and 3.6 V.** The drive search stopped at its third try, 0.7899 V, on a drift of -0.025 mV a cycle, and the efficiency run then settled the rail at 3.576 V, 0.7% below its point and inside the bench's 2% window. The other seven points settled within 6 mV of theirs.
 - **Later start-up.** This still happens. At fs_27 ``ready`` rises at 141.6 us and at ss_low_cold at 123.6 us, after the rail has passed 90% of its settled value (127.5 and 116.0 us), because the bias bench puts the ready level at 2.33 V at both crossings, against 2.10 to 2.12 V at ff_high_hot and sf_27. The passive phase carries the rail to 90% at every crossing, well within the 200 us of the specification.
 - **Ready at sf.** This no longer happens. ``ready`` rises at 95.5 us on a 2.052 V rail at sf_27, close to the 2.117 V that the bias bench gives there, and it held low after the supply step at every crossing.
-- **Quiescent.** The former stop (``the pmos of ac1 does not conduct above the rail``) no longer happens. Each PMOS conducts with its ac node 0.4 V above the rail at every crossing. The bench stepped each ac node from 0.40 to 0.80 of the rail in this run, and the worst state at every crossing is one of those steps, where the comparator wakes. The controller then draws 196.8 to 244.5 uA at 2.5 V, most at ss_low_cold. The specification states its 250 uA at tt and 3.3 V only, so these figures are not judged.
+- **Quiescent.** The former stop (``the pmos of ac1 does not conduct above the rail``) no longer happens. Each PMOS conducts with its ac node 0.4 V above the rail at every crossing. The bench stepped each ac node from 0.40 to 0.80 of the rail in this run, with the former inverters on ``sense``, and the worst state at every crossing is one of those steps, where the comparator wakes. The controller then draws 196.8 to 244.5 uA at 2.5 V, most at ss_low_cold. The specification states its 250 uA at tt and 3.3 V only, so these figures are not judged.
 - **Table step.** The target's table script could not read two printouts of signoff sim, which lists at most 30 figures a run and gives a figure printed more than once in a run as a range. The bias bench now prints 31 figures and the quiescent bench prints its stepped current as a range. The script now takes the figures beyond the 30th from the run's own log and shows a range as such, and its tests cover both. The simulations were not affected.

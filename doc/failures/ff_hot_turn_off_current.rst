@@ -46,14 +46,16 @@ Attempt 4, PMOS diode shunts at 3/2 um
 
 Two PMOS diodes in series from the rail into each flat node conduct only near the top of the rail and mostly at fast corners, so they take current off the reference where Voff is highest and leave 2.5 V and ss_cold alone. With 3/2 um devices the extracted core gave 97.1 mV and 13.63 ns at ff_hot and 3.6 V, 83.2 mV and 14.19 ns at ss_hot and 3.6 V, and unchanged figures at 2.5 V (``signoff sim signoff/active_diode.toml delay --corner ff_hot,ss_hot --at vdd=2.5,3.6`` and ``--corner ss_cold``). The current left was 46.7 mA (``signoff sim signoff/adsr.toml efficiency --corner ff_hot --at vdd=3.6``, extracted core), which missed.
 
-Fix
----
+Attempt 5, PMOS diode shunts at 4/2 um, taken out
+-------------------------------------------------
 
-The shunts are now 4/2 um (``xmp_shunt1_top``, ``xmp_shunt1_bottom`` and the same for the second output). In a scratch DC sweep of one pair into a node held at 1.15 V they carry 1.9 uA at ff_hot and 3.6 V and 0.8 uA at ss_hot and 3.6 V. They carry 0.05 uA at tt and 3.3 V, 0.02 uA at ss_cold and 3.6 V and less than 1 nA at 2.5 V. Above the rail's range they grow fast, to 5.4 uA at ff_hot and 4.0 V. The drawn core is unchanged, so DRC and LVS were not rerun. The fold switches still carry the rail into ib, and the shunts cancel that near 3.6 V rather than remove it.
+With 4/2 um shunts (``xmp_shunt1_top``, ``xmp_shunt1_bottom`` and the same for the second output). In a scratch DC sweep of one pair into a node held at 1.15 V they carry 1.9 uA at ff_hot and 3.6 V and 0.8 uA at ss_hot and 3.6 V. They carry 0.05 uA at tt and 3.3 V, 0.02 uA at ss_cold and 3.6 V and less than 1 nA at 2.5 V. Above the rail's range they grow fast, to 5.4 uA at ff_hot and 4.0 V. The drawn core is unchanged, so DRC and LVS were not rerun. The fold switches still carry the rail into ib, and the shunts cancel that near 3.6 V rather than remove it.
 
 Above the rail's range the shunts slow the comparators. At 3.8 V the delay is 16.0 ns at ss_hot and 15.96 ns at ff_hot, against 13.45 and 12.77 ns without the shunts (``signoff sim signoff/active_diode.toml delay --corner ss_hot,ff_hot --at vdd=3.8``, extracted core, in scratch copies whose slope file gave 3.8 V the slopes of 3.6 V). The delay rows are stated at 2.5 and 3.6 V. The rail passes 3.6 V only while shorting sheds the pickup's excess, up to the 3.78 V peak of the overvoltage bench, and there Voff is still 80 mV or more, which at the drop's 1.16 V/us puts the turn-off some 50 ns ahead of the current's reversal.
 
-All figures below come from the extracted core, except the bias bench, which runs the bias schematic alone. The figures before the fix at ff_hot and ss_cold come from ``signoff sim signoff/active_diode.toml delay --corner ff_hot,ss_cold --at vdd=2.5,3.6`` and the efficiency run above, and the others from the clean-clone run of the README (section Results).
+At the crossing of ff with high passives and 3.6 V, however, the high resistors lower the reference to 4.86 uA, and the shunts took 2 uA of it, which left 2.79 uA and a delay of 22.58 ns (turn-on 20.29 ns), above the 15 ns of the delay row, and a turn-off 5.6 ns after the coil current's zero (``make crossings`` with scratch delay runs at 3.6 V, extracted core; see Crossings outside CI in doc). A fixed current taken off a reference that the resistors scale cannot hold over the passives' range, so the shunts were taken out again.
+
+All figures below come from the extracted core, except the bias bench, which runs the bias schematic alone. The figures before the shunts at ff_hot and ss_cold come from ``signoff sim signoff/active_diode.toml delay --corner ff_hot,ss_cold --at vdd=2.5,3.6`` and the efficiency run above, and the others from the clean-clone run of the README (section Results).
 
 =============================  ===========  ===========  ================================================================================
 Check                          Before       After        Run
@@ -71,4 +73,9 @@ quiescent, tt 3.3 V            243.9 uA     241.9 uA     ``signoff sim signoff/a
 bias start-up, worst           2.20 us      2.20 us      ``signoff sim signoff/adsr.toml bias`` (schematic)
 =============================  ===========  ===========  ================================================================================
 
-At ss_cold and 2.5 V the shunts carry less than a nanoampere, and the nominal margin and Voff there did not move. The rows of both configurations with the shunts in place are in the README's table of results.
+At ss_cold and 2.5 V the shunts carry less than a nanoampere, and the nominal margin and Voff there did not move.
+
+Status
+------
+
+None of the five attempts holds over the corners and crossings, so the current left at ff_hot and 3.6 V stands in the pending list at the design's figure, 51.3 mA on the extracted core. The cause stays in the drawn core: the fold switches carry the rail into ib. A cure needs the fold switches out of the fold sources' source leads with the latch's current ratio set again (attempts 2 and 3), and a new drawing of the core, which also serves design review A2 and A3.
