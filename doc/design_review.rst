@@ -131,7 +131,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - The 30 mV across each fold switch cuts ib to 93 uA at tt instead of the 116 uA of the mirror's ratio, so the latch gets 34% less current at tt and 39% less at ss_cold, and the switch's drop falls as the rail rises, which carries the rail into ib and Voff.
      - erodes a margin
      - The comments now give the measured ib. Shunts on the comparator references that cancelled the rail's share of Voff near 3.6 V slowed the delay to 22.58 ns at ff with high passives and were taken out (failure note Current left at turn-off at ff_hot and 3.6 V). The cure is the same as for A2, and the current left at ff_hot and 3.6 V stands in the pending list.
-     - Rows delay and voff_positive of ``signoff/active_diode.toml``; ``efficiency`` prints ``off_current_ma``, 51.3 mA at ff_hot and 3.6 V, and 45.6 mA in the run with the shunts.
+     - Rows delay and voff_positive of ``signoff/active_diode.toml``; ``efficiency`` prints ``off_current_ma``, 50.0 mA at ff_hot and 3.6 V in the clean-clone run, and 45.6 mA in the run with the shunts.
    * - A4
      - At ss_cold and 2.5 V the reference's followers keep only 30 mV, so below 2.5 V the reference follows the rail (about 4 uA/V) and the comparator slows. The nominal turn-off margin at the weak drive falls from about 28 ns at 2.5 V to 12.9 ns at 2.19 V, 4.7 ns at 2.05 V and 1.2 ns at 1.96 V, against 7.7 ns rms over mismatch.
      - erodes a margin

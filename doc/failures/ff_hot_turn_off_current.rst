@@ -78,4 +78,4 @@ At ss_cold and 2.5 V the shunts carry less than a nanoampere, and the nominal ma
 Status
 ------
 
-None of the five attempts holds over the corners and crossings, so the current left at ff_hot and 3.6 V stands in the pending list at the design's figure, 51.3 mA on the extracted core. The cause stays in the drawn core: the fold switches carry the rail into ib. A cure needs the fold switches out of the fold sources' source leads with the latch's current ratio set again (attempts 2 and 3), and a new drawing of the core, which also serves design review A2 and A3.
+None of the five attempts holds over the corners and crossings, so the current left at ff_hot and 3.6 V stands in the pending list at the design's figure, 50.0 mA on the extracted core in the clean-clone run of ``.ci/run`` after the shunts were taken out and the inverters on ``sense`` became long (failure note Quiescent current in the comparator's wake band). The cause stays in the drawn core: the fold switches carry the rail into ib. A cure needs the fold switches out of the fold sources' source leads with the latch's current ratio set again (attempts 2 and 3), and a new drawing of the core, which also serves design review A2 and A3.

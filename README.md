@@ -54,36 +54,36 @@ Each row below names its source. The core (`kanuka_active_diode`) is simulated f
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| efficiency | at least 75% | 89.6% (89.6 to 93.8%) | ff_hot, 2.5 V | extracted core | met |
+| efficiency | at least 75% | 89.5% (89.5 to 93.7%) | ff_hot, 2.5 V | extracted core | met |
 | reverse_charge | at most 2% | 3.3e-5% | ff_hot, 3.6 V | extracted core | met |
 | one_pulse | exactly 1 | 1 | every corner and point | extracted core | met |
-| weak_rail | 2.475 to 2.525 V | 2.490 V | tt | extracted core | met |
-| strong_rail | 3.564 to 3.636 V | 3.573 V | tt | extracted core | met |
+| weak_rail | 2.475 to 2.525 V | 2.487 V | tt | extracted core | met |
+| strong_rail | 3.564 to 3.636 V | 3.571 V | tt | extracted core | met |
 | turn_off_yield | at least 0.98 of 100 samples | 1.00 | ss_cold | extracted core | met |
-| turn_off_margin (project) | mean less 3 sigma above 0 | 4.9 ns (28.1 ns mean, 7.7 ns rms, 12.1 ns least) | ss_cold | extracted core | met |
-| delay | at most 15 ns | 14.57 ns (12.55 to 14.57 ns) | ss_hot, 2.5 V | extracted core | met |
-| delay_stretch | at most 8 ns | 14.57 ns | ss_hot, 2.5 V | extracted core | missed (stretch) |
+| turn_off_margin (project) | mean less 3 sigma above 0 | 4.9 ns (26.9 ns mean, 7.3 ns rms, 7.9 ns least) | ss_cold | extracted core | met |
+| delay | at most 15 ns | 14.59 ns (12.57 to 14.59 ns) | ss_hot, 2.5 V | extracted core | met |
+| delay_stretch | at most 8 ns | 14.59 ns | ss_hot, 2.5 V | extracted core | missed (stretch) |
 | voff_positive (project) | above 0 | 47.6 mV (47.6 to 105.6 mV) | ss_cold, 2.5 V | extracted core | met |
-| overvoltage | at most 4.0 V | 3.784 V (3.765 to 3.784 V) | ff_hot | extracted core | met |
+| overvoltage | at most 4.0 V | 3.790 V (3.784 to 3.790 V) | ss_cold | extracted core | met |
 | shorting_trip | 3.6 to 4.0 V over 30 samples | 3.735 to 3.794 V | tt | schematic | met |
-| startup | at most 200 us | 132.5 us (109.5 to 132.5 us) | ss_hot | extracted core | met |
+| startup | at most 200 us | 132.5 us (109.0 to 132.5 us) | ss_hot | extracted core | met |
 | bias_startup | at most 10 us | 2.20 us (0.97 to 2.20 us) | ss_cold | schematic | met |
-| quiescent | at most 250 uA | 243.9 uA | tt, 3.3 V, one PMOS conducting | extracted core | met |
-| efficiency_stretch | at least 82% | 92.2% | tt, 3.3 V | extracted core | met (stretch) |
+| quiescent | at most 250 uA | 246.0 uA | tt, 3.3 V, an ac node at 0.44 of the rail | extracted core | met |
+| efficiency_stretch | at least 82% | 92.1% | tt, 3.3 V | extracted core | met (stretch) |
 | model_agreement | at most 3 points | not built | | | pending |
 
-The clean-clone run was of the commit before the last drive change, and every row but the model's passed there except one point: its efficiency run at ss_cold and 3.6 V gave no value with the former drive (failure note Drive searched on the schematic core), so that point, 93.8%, comes from `signoff sim signoff/adsr.toml efficiency --corner ss_cold --at vdd=3.6` with the drive of this landing. The turn-off rows gave the same figures in the clean clone and in an earlier `signoff sim` in the work tree. DRC finds no error in Magic or KLayout, netgen matches the layout to the schematic (111 devices), and the core covers 16,181 um2.
+DRC finds no error in Magic or KLayout, netgen matches the layout to the schematic (111 devices), and the core covers 16,305 um2.
 
-The extraction adds 4.2 to 5.0 ns to the delay. The schematic figures are from `signoff sim signoff/active_diode.toml delay --schematic`, whose schematic has no wire loads.
+The extraction adds 4.2 to 5.0 ns to the delay. The schematic figures are from `signoff sim signoff/active_diode.toml delay --schematic`, whose schematic has no wire loads, run before the inverters on `sense` became long; the extracted figures are from the clean-clone run of this landing.
 
 | Corner | Schematic, 2.5 V | Extracted, 2.5 V | Schematic, 3.6 V | Extracted, 3.6 V |
 |---|---|---|---|---|
-| tt | 8.70 ns | 13.16 ns | 8.20 ns | 12.55 ns |
-| ss_cold | 8.53 ns | 13.48 ns | 8.12 ns | 12.83 ns |
-| ss_hot | 9.90 ns | 14.57 ns | 9.11 ns | 13.49 ns |
-| ff_hot | 8.92 ns | 13.08 ns | 8.34 ns | 12.69 ns |
+| tt | 8.70 ns | 13.17 ns | 8.20 ns | 12.57 ns |
+| ss_cold | 8.53 ns | 13.50 ns | 8.12 ns | 12.82 ns |
+| ss_hot | 9.90 ns | 14.59 ns | 9.11 ns | 13.50 ns |
+| ff_hot | 8.92 ns | 13.09 ns | 8.34 ns | 12.70 ns |
 
-On the schematic the comparator takes 7.27 to 8.36 ns of the turn-off, the lock-out and buffers 0.42 to 0.85 ns, and the output stage 0.38 to 0.69 ns. Voff runs from 47.6 mV (ss_cold, 2.5 V) to 105.6 mV (ff_hot, 3.6 V) on the extracted core, and Von from 88.8 to 160.4 mV. The efficiency bench prints the current left in the PMOS at turn-off, the turn-off margin against the coil current's zero and the drop's slopes into each crossing; the current left is 6.6 mA at ss_cold and 2.5 V, 26.5 mA at ff_hot and 2.5 V and 51.3 mA at ff_hot and 3.6 V (46 mA in the first cut), and the turn-off margin is 27.6 ns at ss_cold and 2.5 V. In the startup bench `ready` rises at 95 to 137 us, and the rail settles at 2.49 to 2.51 V.
+On the schematic the comparator takes 7.27 to 8.36 ns of the turn-off, the lock-out and buffers 0.42 to 0.85 ns, and the output stage 0.38 to 0.69 ns. Voff runs from 47.6 mV (ss_cold, 2.5 V) to 105.6 mV (ff_hot, 3.6 V) on the extracted core, and Von from 88.8 to 160.4 mV. The efficiency bench prints the current left in the PMOS at turn-off, the turn-off margin against the coil current's zero and the drop's slopes into each crossing; the current left is 6.6 mA at ss_cold and 2.5 V, 26.1 mA at ff_hot and 2.5 V and 50.0 mA at ff_hot and 3.6 V (46 mA in the first cut, an item of the pending list), and the turn-off margin is 27.9 ns at ss_cold and 2.5 V. In the startup bench `ready` rises at 95 to 138 us, and the rail settles at 2.47 to 2.50 V.
 
 ## Tools
 
@@ -94,7 +94,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | `make` | builds the sizing tables into `build/tables` (gm/ID, inverter delay, power-device on-resistance and gate charge at each corner) and the core's GDS into `build/gds` |
 | `make test` | `make`, the project's unit tests, the pending list, then `signoff run` on each configuration in `signoff/` |
 | `make drives` | searches the pickup drive for each corner and output point on the whole circuit with the extracted core, and rewrites `tests/cases/drives.spice` and the drop slopes of `tests/cases/drop_slopes.spice` (about 12 minutes on 8 cores with the schematic core; about twice that extracted, not timed) |
-| `make crossings` | runs each block's shortest bench and the efficiency bench at the crossings outside CI (`crossings/crossings.toml`) and writes their table to `build/crossings` (about an hour on two cores) |
+| `make crossings` | runs each block's shortest bench and the efficiency bench at the crossings outside CI (`crossings/crossings.toml`) with the core extracted, and writes their table to `build/crossings` (71 minutes with `JOBS=3`) |
 | `signoff sim signoff/adsr.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 CI (`.ci/run`) installs what it uses and runs `make test`.
@@ -116,16 +116,16 @@ CI (`.ci/run`) installs what it uses and runs `make test`.
 
 ## Run time
 
-Each bench runs one ngspice thread a run. The wall times below were read from the clean-clone run on 8 cores. The extracted core makes the whole circuit about twice as slow to simulate as its schematic did: a startup run of 360 us took 32 to 37 minutes, and the drive bench, which settles the rail from 0.2 V below each point over 220 and 290 us in one run, took 51 minutes and sets the end of CI. The clean-clone run took about 66 minutes in all, well over the 30 minutes that CI aims at and within the 120 minutes that it is given; the drive and startup runs are where time can be won.
+Each bench runs one ngspice thread a run, and every run uses KLU as its sparse solver, which gave the same figures to their printed digits and about 20% less time. The wall times below were read from the clean-clone run of this landing on 8 cores. The extracted core makes the whole circuit about twice as slow to simulate as its schematic did. signoff starts the rows in the order of the limits file, so the four startup runs start only after the efficiency, drive and turn-off runs, and they set the end of CI. The clean-clone run took about 45 minutes in all, over the 30 minutes that CI aims at and within the 120 minutes that it is given.
 
 | Bench | Simulated | Wall time per run | Runs |
 |---|---|---|---|
-| drive | 220 + 290 us | 51 min (tt only) | 1 |
-| startup | 360 us | 32 to 37 min | 4 |
-| overvoltage | 200 us | about 13 min | 4 |
-| efficiency | 40 us | about 5 min | 9 |
-| turnoff | one core | about 45 s a sample (ss_cold) | 101 |
-| delay | one core | about 3 min | 8 |
-| quiescent | 80 us | 4 min (tt only) | 1 |
+| startup | 360 us | about 22 min | 4 |
+| drive | 220 and 290 us at once | 23 min (tt only) | 1 |
+| overvoltage | 200 us | about 9 min | 4 |
+| efficiency | 40 us | about 2.6 min | 9 |
+| turnoff | one core | about 33 s a sample (ss_cold) | 101 |
+| delay | one core | about 2 min | 8 |
+| quiescent | 162 us | 6 min (tt only) | 1 |
 | shorting | one block | seconds a sample (tt) | 30 |
 | bias | one block | seconds | 4 |
