@@ -11,12 +11,17 @@ TEMPLATE = ROOT / "benches/delay.sp"
 SLOPES = ROOT / "tests/cases/drop_slopes.spice"
 
 
+def placed(template, header, netlist, parameters):
+    """A bench template for one run: its title, the kit and the netlist, then the parameters, then the bench,
+    with its own includes made absolute."""
+    title, _, body = template.partition("\n")
+    body = body.replace(".include cells/", f".include {ROOT}/cells/").replace(".include tests/", f".include {ROOT}/tests/")
+    return f"{title}\n.include {header}\n.include {netlist}\n.param {parameters}\n{body}"
+
+
 def deck(template, header, netlist, measured):
     """The delay deck for one corner and point: the kit and the core, then the slopes, then the bench."""
-    title, _, body = template.partition("\n")
-    body = body.replace(".include cells/", f".include {ROOT}/cells/")
-    values = " ".join(f"{name}={measured[name]:.6g}" for name in slopes.NAMES)
-    return f"{title}\n.include {header}\n.include {netlist}\n.param {values}\n{body}"
+    return placed(template, header, netlist, " ".join(f"{name}={measured[name]:.6g}" for name in slopes.NAMES))
 
 
 def figures(log):

@@ -21,9 +21,7 @@ class DriveBenchError(Exception):
 
 def deck(template, header, netlist, supply, amplitude, stop):
     """The drive deck for one point: the kit and the circuit, then the point, then the bench."""
-    title, _, body = template.partition("\n")
-    body = body.replace(".include cells/", f".include {ROOT}/cells/").replace(".include tests/", f".include {ROOT}/tests/")
-    return f"{title}\n.include {header}\n.include {netlist}\n.param point={supply} amplitude={amplitude} stop={stop:g}\n{body}"
+    return delay.placed(template, header, netlist, f"point={supply} amplitude={amplitude} stop={stop:g}")
 
 
 def rail(log, name):
