@@ -26,9 +26,11 @@ xpowere rail gate rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=2
 * slow ramp at 20 mV/us; then the tank's rise into the turn-on crossing and the drop's fall into the
 * turn-off crossing, both at this corner's and point's slopes in the efficiency run (turnon_rise and
 * turnoff_fall in V/s, which benches/delay.py sets); sense drops to 0 to re-arm
+* the approach from 0 takes 40 ns, so the comparator wakes about 35 ns ahead of the turn-on crossing,
+* as close as at twice the strong drive in start-up, where the wake came 34 ns ahead
 .param tstart=20u slow=20e3 rise={turnon_rise} fall={turnoff_fall}
 .param t1={tstart+0.3u} t2={t1+0.3/slow} t3={t2+0.3/slow} t4={t3+0.3u} t5={t4+1u}
-.param t6={t5+0.3u} t7={t6+0.3/rise} t8={t7+200n} t9={t8+0.3/fall} t10={t9+0.3u}
+.param t6={t5+40n} t7={t6+0.3/rise} t8={t7+200n} t9={t8+0.3/fall} t10={t9+0.3u}
 vsense sensein 0 pwl(0 0 {tstart} 0 {t1} {vdd-0.05} {t2} {vdd+0.25} {t3} {vdd-0.05} {t4} 0
 + {t5} 0 {t6} {vdd-0.05} {t7} {vdd+0.25} {t8} {vdd+0.25} {t9} {vdd-0.05} {t10} 0)
 rsense sensein sense 10

@@ -10,6 +10,9 @@ xmnbias nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 nf=1 ad=0.87 as
 * low w/l puts the gate a fold headroom below the cascode vsg
 xmcasref cbias cbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.9 l=2 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xmcassink cbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* asleep, the cascodes are off and the fold sources sit at zero drain-source voltage with their
+* gates undisturbed
+xmcasoff cbias awake vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wake on the input
 * awake only while sense is above about 0.42 of the rail at tt, so the idle comparator of the pair
@@ -29,12 +32,10 @@ xmtail tailswitch nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=45 l=2 nf=1 ad=13
 xmtailon tail awake tailswitch vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * fold sources
-* 20 times the reference by size, but the switches' 30 mV leaves ib at 93 uA at tt and lets it rise
-* with the rail; the latch gets 2 ib - iss, which sets its speed
-xmfold1 fold1 ibias foldtop1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=3 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8
-xmfold2 fold2 ibias foldtop2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=3 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8
-xmfoldon1 foldtop1 asleep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmfoldon2 foldtop2 asleep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 14.75 times the reference, so that the latch's 2 ib - iss sets Voff near 48 mV at ss_cold and
+* under 100 mV at ff_hot
+xmfold1 fold1 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=118 l=3 nf=10 ad=34.22 as=34.22 pd=241.8 ps=241.8
+xmfold2 fold2 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=118 l=3 nf=10 ad=34.22 as=34.22 pd=241.8 ps=241.8
 
 * cascodes
 * fold2 feeds side a, so side a rises with inp - inn

@@ -25,8 +25,7 @@ WIDE = {"vdd": 1000, "vss": 1000, "gate": 1000}
 QUIET = {"comparator.shifta": 400, "comparator.shiftb": 400,
          "comparator.fold1": 400, "comparator.fold2": 400, "comparator.tail": 400, "decision": 300, "driver.ng": 300, "driver.pg": 300}
 # tall single fingers, folded
-FOLDED = {"comparator.mtail": 5, "comparator.mtailon": 4, "comparator.mfoldon1": 4, "comparator.mfoldon2": 4,
-          "comparator.mcas1": 2, "comparator.mcas2": 2}
+FOLDED = {"comparator.mtail": 5, "comparator.mtailon": 4, "comparator.mcas1": 2, "comparator.mcas2": 2}
 RISER = 340
 RISER_PITCH = 800
 SUPPLY_RISER = 2000
@@ -602,9 +601,7 @@ RINGS = {}
 def rings(design):
     latch = pattern("dummy BFANNNNANNNNBBNAF", numbered=True, A="mloada", N="mona", B="mloadb", F="moffb")
     inputs = pattern("dummy AABBBBAA dummy", A="min1", B="min2")
-    # one source net per diffusion, mirrored
     folds = pattern("dummy AAAAA break BBBBBBBBBB break AAAAA dummy", A="mfold1", B="mfold2")
-    switches = ["mfoldon1"] * 4 + ["mfoldon2"] * 4
     # level shifter nmos on either end of the latch strip, cascodes over its two stubs, shifter pmos over its middle
     shifter = extent(design, "comparator", ["mshiftnb"])
     riser, stub = (shifter + GAP + end for end in strip_ends(design, "comparator", latch, "comparator.latcha"))
@@ -616,8 +613,7 @@ def rings(design):
     # input pair under the middle of the fold sources, its stubs between theirs
     ahead = sum(extent(design, "comparator", tokens) + GAP for tokens in (["mnbias", "mcassink"], ["mtail"], ["mtailon"]))
     pitch = round(design.device("comparator", folds[1])["l"] * 1000) + SD
-    centring = extent(design, "comparator", switches) + GAP + (extent(design, "comparator", folds)
-                                                                - extent(design, "comparator", inputs)) // 2 - ahead + pitch // 2
+    centring = (extent(design, "comparator", folds) - extent(design, "comparator", inputs)) // 2 - ahead + pitch // 2
     found = [
         ("comparator_nmos", "nfet", table(
             plain("comparator", "mbufn2"), plain("comparator", "mbufn1", "mwaken", "mawaken"),
@@ -629,10 +625,10 @@ def rings(design):
         ("comparator_pmos", "pfet", table(
             plain("comparator", "mbufp2"),
             plain("comparator", "mbufp1", "mwakep", "mawakep"),
-            [*plain("comparator", "mcasref"), *chained("comparator", "mbias", "mtailref")],
+            [*plain("comparator", "mcasref", "mcasoff"), *chained("comparator", "mbias", "mtailref")],
             [("skip", first // 5 * 5), *plain("comparator", "mcas1"), ("skip", middle // 5 * 5),
              *chained("comparator", "mshiftpa", "mshiftpb"), ("skip", last // 5 * 5), *plain("comparator", "mcas2")],
-            [("mos", "comparator", switches), ("mos", "comparator", folds)])),
+            [("mos", "comparator", folds)])),
         ("driver_nmos", "nfet", table(
             plain("driver", "msensen"), chained("driver", "monn1", "monn2", "monn3"), plain("driver", "moninvn"),
             plain("driver", "mlaten"), chained("driver", "marmn1", "marmn2", "marmn3"), plain("driver", "marminvn"),
@@ -664,7 +660,7 @@ FLOORPLAN = [
 ORDERS = [
     "comparator.tail comparator.latcha comparator.latchb comparator.shifta comparator.shiftb comparator.outb decision "
     "comparator.tailswitch sense vout comparator.nbias comparator.awake comparator.asleep "
-    "comparator.cbias ibias comparator.fold1 comparator.fold2 comparator.foldtop1 comparator.foldtop2",
+    "comparator.cbias ibias comparator.fold1 comparator.fold2",
     "gate other sense ready hold decision driver.sensel driver.onb driver.onx driver.arm driver.on driver.ony "
     "driver.onlate driver.armb driver.armx driver.army driver.readyb driver.en driver.enx driver.nd0 driver.ndx "
     "driver.nd1 driver.nd2 driver.ng driver.pd0 driver.pdx driver.pdy driver.pd1 driver.pg guard.readyb guard.enable "
