@@ -60,7 +60,7 @@ crossings: layout
 	  --out $(CROSSING_RUNS)/efficiency -j $(JOBS) > $(CROSSING_RUNS)/efficiency.log 2>&1 || status=1; \
 	$(PYTHON) scripts/crossings.py slopes $(CROSSING_RUNS)/efficiency.log tests/cases/crossing_slopes.spice \
 	  > $(CROSSING_RUNS)/slopes.log 2>&1 || status=1; \
-	signoff sim crossings/crossings.toml delay --corner $(CROSSINGS) \
+	signoff sim crossings/crossings.toml delay --corner $(CROSSINGS) --at vdd=2.5,3.6 \
 	  --out $(CROSSING_RUNS)/delay -j $(JOBS) > $(CROSSING_RUNS)/delay.log 2>&1 || status=1; \
 	$(PYTHON) scripts/crossings.py table $(CROSSING_RUNS)/blocks.log $(CROSSING_RUNS)/efficiency.log \
 	  $(CROSSING_RUNS)/delay.log > $(CROSSING_RUNS)/table.rst || status=1; \

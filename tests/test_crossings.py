@@ -76,7 +76,7 @@ def test_table_complete(tmp_path):
 def test_table_missing_figure_is_incomplete():
     results = {(bench, corner, point): {name: 1.0 for name, _, _, _ in entries}
                for bench, point, entries in crossings.ROWS for corner in crossings.CROSSINGS}
-    del results[("delay", "fs_27", None)]["voff_mv"]
+    del results[("delay", "fs_27", "3.6")]["voff_mv"]
     text, complete = crossings.table(results)
     assert not complete
     assert "Voff missing" in text
