@@ -125,13 +125,13 @@ The plan was reviewed before design work by reading the specification and the pl
    * - A2
      - The fold switches sit in the fold sources' source leads. As they close at wake, the step couples through the fold sources' gate capacitance onto ``ibias`` and pulls the mirror's source-gate voltage down by 170 to 230 mV for about 150 ns, while the turn-on follows the wake by 34 to 62 ns. The delay bench wakes the core at least 130 ns ahead and does not see it.
      - erodes a margin
-     - No fix yet. In scratch copies of the efficiency deck the turn-on stays within 15 ns at the rows' drives (10.8 ns at ss_hot, 2.5 V), but at twice the strong drive from zero at ss_hot it takes 24.9 ns on a 2.40 V rail, 20.8 ns at 2.61 V and 17.6 ns at 2.83 V, and the core alone with a 22 V/us edge takes 18.5 ns when woken 44 ns ahead against 9.6 ns when woken 617 ns ahead. Switches at the fold sources' drains would keep the mirror biased, but they also change Voff at every corner (attempt 3 of failure note Current left at turn-off at ff_hot and 3.6 V) and need a new drawing of the core, so the item stands in the pending list.
-     - Scratch runs of the extracted core at ss_hot and ss_cold; no bench yet.
+     - Mended. The fold sources now sit on the rail with no switch, and a sleeping comparator turns its cascodes off instead (``xmcasoff`` pulls their gate to the rail), so the fold sources' drains rise to the rail and they carry no current while their gates and sources stay put. The delay bench now reaches the turn-on crossing from 0 in 40 ns, which wakes the core about 35 ns ahead, as close as the 34 ns seen at twice the strong drive. On that bench the former core took 56.63 ns to turn on at ss_hot and 2.5 V, the mended one 10.51 ns (``signoff sim signoff/active_diode.toml delay --corner ss_hot --at vdd=2.5``, extracted core, each in a scratch clone). Failure note Slow turn-on after a wake.
+     - Row delay of ``signoff/active_diode.toml``, whose turn-on half now starts from a wake 35 ns ahead, at every corner and both output points.
    * - A3
      - The 30 mV across each fold switch cuts ib to 93 uA at tt instead of the 116 uA of the mirror's ratio, so the latch gets 34% less current at tt and 39% less at ss_cold, and the switch's drop falls as the rail rises, which carries the rail into ib and Voff.
      - erodes a margin
-     - The comments now give the measured ib. Shunts on the comparator references that cancelled the rail's share of Voff near 3.6 V slowed the delay to 22.58 ns at ff with high passives and were taken out (failure note Current left at turn-off at ff_hot and 3.6 V). The cure is the same as for A2, and the current left at ff_hot and 3.6 V stands in the pending list.
-     - Rows delay and voff_positive of ``signoff/active_diode.toml``; ``efficiency`` prints ``off_current_ma``, 50.0 mA at ff_hot and 3.6 V in the clean-clone run, and 45.6 mA in the run with the shunts.
+     - Mended with A2: no switch is left in the fold path. The fold sources are cut from 160 to 118 um so that 2 ib - iss keeps Voff near its former value at ss_cold; Voff now falls slightly with the rail at ff_hot (98.3 mV at 2.5 V, 94.5 mV at 3.6 V), and the current left at ff_hot and 3.6 V is 44.2 mA (failure note Current left at turn-off at ff_hot and 3.6 V, attempt 6).
+     - Rows delay and voff_positive of ``signoff/active_diode.toml``; ``efficiency`` prints ``off_current_ma`` at ff_hot and 3.6 V.
    * - A4
      - At ss_cold and 2.5 V the reference's followers keep only 30 mV, so below 2.5 V the reference follows the rail (about 4 uA/V) and the comparator slows. The nominal turn-off margin at the weak drive falls from about 28 ns at 2.5 V to 12.9 ns at 2.19 V, 4.7 ns at 2.05 V and 1.2 ns at 1.96 V, against 7.7 ns rms over mismatch.
      - erodes a margin

@@ -75,7 +75,29 @@ bias start-up, worst           2.20 us      2.20 us      ``signoff sim signoff/a
 
 At ss_cold and 2.5 V the shunts carry less than a nanoampere, and the nominal margin and Voff there did not move.
 
+Attempt 6, fold sources on the rail, asleep by the cascodes
+-----------------------------------------------------------
+
+The fold switches are gone. The fold sources' sources sit on the rail, and a sleeping comparator turns its two cascodes off instead: ``xmcasoff`` pulls the cascodes' gate to the rail, so the fold sources' drains rise to the rail and they carry no current. Without the switches' drop ib follows the mirror's ratio, so the fold sources are cut from 160 to 118 um (14.75 times the reference against the tail's 15) to keep Voff at ss_cold where it was. A width of 128 um gave 56.6 mV at ss_cold and 114.2 mV at ff_hot and 3.6 V, and 120 um gave 48.4 and 99.0 mV (``signoff sim signoff/active_diode.toml delay --schematic``); 120 um left 46.1 mA at ff_hot and 3.6 V on the extracted core, just above the first cut, so the width went down to 118 um. The core was redrawn (DRC and LVS pass, 15,448 um²).
+
+All figures below come from the extracted core, in scratch clones of the change, with the delay bench that wakes the core 35 ns ahead of the turn-on crossing (design review A2).
+
+=============================  ===========  ===========  ================================================================================
+Check                          Before       After        Run
+=============================  ===========  ===========  ================================================================================
+current left, ff_hot 3.6 V     50.0 mA      44.2 mA      ``signoff sim signoff/adsr.toml efficiency --corner ff_hot --at vdd=3.6``
+efficiency, ff_hot 3.6 V       not kept     91.2%        the same run
+current left, ff_hot 2.5 V     26.1 mA      28.0 mA      ``signoff sim signoff/adsr.toml efficiency --corner ff_hot --at vdd=2.5``, at 120 um
+Voff, ff_hot 2.5 / 3.6 V       93.2 / 105.6 98.3 / 94.5  ``signoff sim signoff/active_diode.toml delay --corner ff_hot --at vdd=2.5,3.6``
+Voff, ss_cold 2.5 V            47.6 mV      47.6 mV      ``signoff sim signoff/active_diode.toml delay --corner ss_cold --at vdd=2.5``
+delay, worst                   14.59 ns     14.41 ns     delay at ss_hot, ss_cold, ff_hot and tt, 2.5 and 3.6 V (before: ss_hot 2.5 V; after: ss_cold 3.6 V)
+turn-off margin, ss_cold       4.9 ns       5.76 ns      ``signoff sim signoff/adsr.toml turnoff --corner ss_cold``, mean less 3 sigma of 100 samples, all turned off early
+quiescent, tt 3.3 V            246.0 uA     244.9 uA     ``signoff sim signoff/adsr.toml quiescent --corner tt``, at 120 um
+=============================  ===========  ===========  ================================================================================
+
+The figures before come from the clean-clone run of the former core; those marked at 120 um come from the run at that width, one step before the final one.
+
 Status
 ------
 
-None of the five attempts holds over the corners and crossings, so the current left at ff_hot and 3.6 V stands in the pending list at the design's figure, 50.0 mA on the extracted core in the clean-clone run of ``.ci/run`` after the shunts were taken out and the inverters on ``sense`` became long (failure note Quiescent current in the comparator's wake band). The cause stays in the drawn core: the fold switches carry the rail into ib. A cure needs the fold switches out of the fold sources' source leads with the latch's current ratio set again (attempts 2 and 3), and a new drawing of the core, which also serves design review A2 and A3.
+Met by attempt 6: 44.2 mA at ff_hot and 3.6 V against the first cut's 46 mA, with the cause removed rather than cancelled. Voff no longer rises with the rail at any corner measured (ss_cold 47.6 and 48.1 mV, ss_hot 77.6 and 76.3 mV, tt 70.6 and 73.0 mV, ff_hot 98.3 and 94.5 mV at 2.5 and 3.6 V); at tt it still rises by 2.4 mV, from the tail's output conductance.
