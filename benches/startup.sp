@@ -16,7 +16,9 @@ rreference reference vref 10k
 
 .control
 save v(vout) v(xdut.ready) i(vsubstrate)
-tran 1n 360u 0 1n
+* a step limit of 4 ns gave the same t90 as 1 ns at tt and a settled rail 1.8 mV lower, in three
+* quarters of the time
+tran 1n 360u 0 4n
 
 * ready, then about five rail time constants (45 us at tt) to the end of the run
 * ready only rises above a 2 V rail, so its 1 V crossing is unambiguous
