@@ -16,17 +16,25 @@ xmn_wide4 gate_p gate_n source vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=
 xr_loop source vss vss sky130_fd_pr__res_high_po w=0.69 l=78
 
 * comparator references
-* a gate-source voltage of the loop's own unit across one 180 um resistor, 5.3 to 7.1 uA over the
-* corners, where the loop current alone falls to 0.6 of typical at ss_cold and slows the comparators
+* followers on a stack at 1.63 gate-source voltages of its nmos put about 0.5 V across 122 um
+* resistors, 5.3 to 7.1 uA over the corners; they keep 0.5 V to the comparator mirror at ss_cold and
+* 2.5 V, so the reference holds within 2% down to 2.0 V
 xmp_stack stack_top gate_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn_stack_top stack_top stack_top stack_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_stack_bottom stack_mid stack_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* wide followers work in weak inversion; at ss_cold and 2.5 V they keep only 30 mV, which costs 6.5%
-* of the current, and below 2.5 V the reference falls with the rail
-xmn_follow1 ibias1 stack_top flat1 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xr_flat1 flat1 vss vss sky130_fd_pr__res_high_po w=0.35 l=180
-xmn_follow2 ibias2 stack_top flat2 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xr_flat2 flat2 vss vss sky130_fd_pr__res_high_po w=0.35 l=180
+* wide, in weak inversion like the followers, which sets the tracking over the corners
+xmn_stack stack_top stack_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 0.45 uA at tt; a shorter pair takes more of the stack current, which starves xmn_stack at ss_cold
+* and carries more of the loop's mismatch into the reference
+xr_stack_upper stack_top stack_gate vss sky130_fd_pr__res_high_po w=0.35 l=1900
+xr_stack_lower stack_gate vss vss sky130_fd_pr__res_high_po w=0.35 l=3000
+* a pmos in accumulation, about 0.9 pF across the upper resistor to match the divider at ss_cold;
+* without it the stack rings after start-up and the reference overshoots by 60%
+xmp_stack_capacitor stack_gate stack_top stack_gate stack_gate sky130_fd_pr__pfet_g5v0d10v5 w=18 l=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* wide, in weak inversion, which keeps the loop's share of the reference mismatch small
+xmn_follow1 ibias1 stack_top flat1 vss sky130_fd_pr__nfet_g5v0d10v5 w=320 l=2 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+* about 82 kohm, 0.5 um wide for matching
+xr_flat1 flat1 vss vss sky130_fd_pr__res_high_po w=0.5 l=122
+xmn_follow2 ibias2 stack_top flat2 vss sky130_fd_pr__nfet_g5v0d10v5 w=320 l=2 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xr_flat2 flat2 vss vss sky130_fd_pr__res_high_po w=0.5 l=122
 
 * shorting comparator reference
 * two units, 5 uA

@@ -37,7 +37,7 @@ The whole circuit is hand-written transistor schematics with a bench for every t
 
 `ready` rises once the bias current is above half its value and the rail above about 2.1 V, and falls below about 1.8 V. While it is low, each PMOS gate follows the opposite ac node, and `reverse_guard` pulls the gate to the rail whenever its own ac node is below the rail, so the bridge carries no reverse current during cold start; its swing path is shut once `ready` is high. `hold` is asserted only for shorting and turns both PMOS off before `short_gate` rises.
 
-Each comparator wakes when its own `sense` passes about 0.42 of the rail (at tt) and sleeps below it, keeping only its bias branches, so only one comparator of the pair draws its full current at any time; a sleeping comparator's output reads as off. It sleeps by turning its cascodes off, which leaves its fold sources at zero drain-source voltage with their gates and sources where they are, so a wake does not disturb the bias that the turn-on needs. Its reference comes from the bias block as a gate-source voltage of the beta multiplier's unit across a `res_high_po`, which holds the comparator's current within 0.86 to 1.17 of typical over the corners, where the loop current alone falls to 0.6 of typical at ss_cold.
+Each comparator wakes when its own `sense` passes about 0.42 of the rail (at tt) and sleeps below it, keeping only its bias branches, so only one comparator of the pair draws its full current at any time; a sleeping comparator's output reads as off. It sleeps by turning its cascodes off, which leaves its fold sources at zero drain-source voltage with their gates and sources where they are, so a wake does not disturb the bias that the turn-on needs. Its reference comes from the bias block: wide followers on a stack held at 1.63 gate-source voltages of a weakly inverted NMOS put about 0.5 V across a `res_high_po`, which holds the comparator's current within 0.86 to 1.16 of typical over the corners, where the loop current alone falls to 0.6 of typical at ss_cold, and keeps it within 2% of its 2.5 V value down to a 2.0 V rail at ss_cold, so the comparators keep their speed while the rail climbs in start-up.
 
 The macro's pins are those of `kanuka_rectifier`:
 
