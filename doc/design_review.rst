@@ -135,8 +135,8 @@ The plan was reviewed before design work by reading the specification and the pl
    * - A4
      - At ss_cold and 2.5 V the reference's followers keep only 30 mV, so below 2.5 V the reference follows the rail (about 4 uA/V) and the comparator slows. The nominal turn-off margin at the weak drive falls from about 28 ns at 2.5 V to 12.9 ns at 2.19 V, 4.7 ns at 2.05 V and 1.2 ns at 1.96 V, against 7.7 ns rms over mismatch.
      - erodes a margin
-     - No fix yet. The rail passes below 2.5 V only during start-up, after ``ready`` and before the rail settles, and the startup row holds at every corner. A lower source-gate voltage in the comparator's mirror, or a reference from one gate-source voltage with a shorter resistor, would keep 150 mV on the followers. The item stands in the pending list.
-     - Scratch DC sweep of the bias block with a comparator load at ss_cold and a scratch run of the efficiency deck from a 1.95 V rail with ``ready`` high, extracted core; no bench yet.
+     - Mended in the bias block: a stack at 1.63 gate-source voltages of a weakly inverted NMOS, with wide followers over 122 um resistors, keeps 0.55 V on the followers at ss_cold and 2.5 V, and the reference within 2% of its 2.5 V value down to 2.0 V. The nominal margin at 2.05 V rose from 3.66 to 11.78 ns and on a 1.91 V rail from -3.03 to 6.18 ns. Failure note Comparator reference below a 2.5 V rail.
+     - Scratch DC sweeps of the bias block with two comparators as load, and scratch copies of the turnoff deck at 2.2, 2.05 and 1.96 V (extracted core); the bias bench at every corner; no row below 2.5 V, which is outside the specification's range.
    * - A5
      - The comparator's comments put its wake at half the rail and 90 ns or more ahead of each turn-on, and the followers' headroom at 70 mV.
      - minor

@@ -88,7 +88,8 @@ Check                          Before       After        Run
 current left, ff_hot 3.6 V     50.0 mA      44.2 mA      ``signoff sim signoff/adsr.toml efficiency --corner ff_hot --at vdd=3.6``
 efficiency, ff_hot 3.6 V       not kept     91.2%        the same run
 current left, ff_hot 2.5 V     26.1 mA      28.0 mA      ``signoff sim signoff/adsr.toml efficiency --corner ff_hot --at vdd=2.5``, at 120 um
-Voff, ff_hot 2.5 / 3.6 V       93.2 / 105.6 98.3 / 94.5  ``signoff sim signoff/active_diode.toml delay --corner ff_hot --at vdd=2.5,3.6``
+Voff, ff_hot 2.5 V             93.2 mV      98.3 mV      ``signoff sim signoff/active_diode.toml delay --corner ff_hot --at vdd=2.5,3.6``
+Voff, ff_hot 3.6 V             105.6 mV     94.5 mV      the same run
 Voff, ss_cold 2.5 V            47.6 mV      47.6 mV      ``signoff sim signoff/active_diode.toml delay --corner ss_cold --at vdd=2.5``
 delay, worst                   14.59 ns     14.41 ns     delay at ss_hot, ss_cold, ff_hot and tt, 2.5 and 3.6 V (before: ss_hot 2.5 V; after: ss_cold 3.6 V)
 turn-off margin, ss_cold       4.9 ns       5.76 ns      ``signoff sim signoff/adsr.toml turnoff --corner ss_cold``, mean less 3 sigma of 100 samples, all turned off early
@@ -96,6 +97,8 @@ quiescent, tt 3.3 V            246.0 uA     244.9 uA     ``signoff sim signoff/a
 =============================  ===========  ===========  ================================================================================
 
 The figures before come from the clean-clone run of the former core; those marked at 120 um come from the run at that width, one step before the final one.
+
+The comparator reference was changed afterwards (failure note Comparator reference below a 2.5 V rail); with both changes the current left at ff_hot and 2.5 V is 28.0 mA (``signoff sim signoff/adsr.toml efficiency --corner ff_hot --at vdd=2.5``, extracted core, scratch clone), and the clean-clone run of the README gives the final figures.
 
 Status
 ------
