@@ -80,8 +80,8 @@ The plan was reviewed before design work by reading the specification and the pl
    * - S4
      - The delay and turn_off_yield rows are run on the core's schematic in a configuration of kind models, so a layout that slows the core or breaks LVS would still pass.
      - serious
-     - The core gets a configuration of kind analog with those two rows once it is drawn; until then the layout stands in ``signoff/pending``.
-     - Not built yet.
+     - The core is drawn, and the delay row lives in ``signoff/active_diode.toml``, of kind analog, which checks its layout in Magic and KLayout, matches it in netgen and judges the delay on its extracted netlist. In ``signoff/adsr.toml`` the core carries its ``layout`` key, so row turn_off_yield and every whole-circuit bench simulate the extracted core.
+     - Rows delay and voff_positive of ``signoff/active_diode.toml`` with its DRC, LVS and extraction; row turn_off_yield of ``signoff/adsr.toml``.
    * - F1
      - The swing path of ``reverse_guard`` stays on after ``ready``: with an ac node above an NMOS threshold and its PMOS off, about the rail over 10 kohm flows from the gate driver into the other ac node. The quiescent bench held both ac nodes at vss, the one state in which the path is off, so its row passed.
      - serious
@@ -140,7 +140,7 @@ The plan was reviewed before design work by reading the specification and the pl
    * - A5
      - The comparator's comments put its wake at half the rail and 90 ns or more ahead of each turn-on, and the followers' headroom at 70 mV.
      - minor
-     - Corrected from the runs: the wake lies at 0.51 to 0.61 of the rail, 55 to 62 ns ahead of ``sense`` reaching the rail at the weak and strong drives and 34 to 47 ns at twice the strong drive, and the followers keep 30 mV at ss_cold and 2.5 V.
+     - Corrected from the runs: the wake lies at 0.51 to 0.61 of the rail, 55 to 62 ns ahead of ``sense`` reaching the rail at the weak and strong drives and 34 to 47 ns at twice the strong drive, and the followers keep 30 mV at ss_cold and 2.5 V. The long inverters of A1 later moved the wake to about 0.42 of the rail at tt, and the stack of A4 gave the followers 0.55 V; the comments give those.
      - Scratch DC sweep of the wake inverter over the corners and both rails; the efficiency runs.
 
 The same review found no false pulse from the wake or the sleep while ``sense`` stays below the rail (ss_cold and ff_hot, with fast edges and at twice the strong drive), a start-up of the new reference in 2.22 us at ss_cold with one crossing and 5.9% overshoot after a dip, and both comparators asleep with ``hold`` leading ``short_gate`` through the shorting phase.

@@ -94,7 +94,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | `make` | builds the sizing tables into `build/tables` (gm/ID, inverter delay, power-device on-resistance and gate charge at each corner) and the core's GDS into `build/gds` |
 | `make test` | `make`, the project's unit tests, the pending list, then `signoff run` on each configuration in `signoff/` |
 | `make drives` | searches the pickup drive for each corner and output point on the whole circuit with the extracted core, and rewrites `tests/cases/drives.spice` and the drop slopes of `tests/cases/drop_slopes.spice` (about 12 minutes on 8 cores with the schematic core; about twice that extracted, not timed) |
-| `make crossings` | runs each block's shortest bench and the efficiency bench at the crossings outside CI (`crossings/crossings.toml`) with the core extracted, and writes their table to `build/crossings` (71 minutes with `JOBS=3`) |
+| `make crossings` | runs each block's shortest bench and the efficiency bench at the crossings outside CI (`crossings/crossings.toml`) with the core extracted, and writes their table to `build/crossings` (53 minutes with `JOBS=4`) |
 | `signoff sim signoff/adsr.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 CI (`.ci/run`) installs what it uses and runs `make test`.
