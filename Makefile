@@ -4,15 +4,21 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DRIVE_POINTS := tt-2.5 tt-3.3 tt-3.6 ss_cold-2.5 ss_cold-3.6 ss_hot-2.5 ss_hot-3.6 ff_hot-2.5 ff_hot-3.6
 
-.PHONY: all tables layout test unit signoff pending drives clean
+.PHONY: all tables layout model test unit signoff pending drives clean
 
-all: tables layout
+all: tables layout model
 
 tables:
 	$(PYTHON) sizing/tables.py --out build/tables --jobs $(JOBS)
 
 layout:
 	$(PYTHON) layout/kanuka_active_diode.py build/gds/kanuka_active_diode.gds
+
+model: build/model/rectifier.osdi
+
+build/model/rectifier.osdi: model/rectifier.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -22,8 +22,7 @@ DECK = """efficiency at {corner}, {supply} V
 * pickup from its steady state, probed ahead of the rectifier and the drain pnps
 xpickup pick1 ac2 pickup amplitude={amplitude} ramp=1n peak={peak} phase=1.570796327
 vprobe pick1 ac1 0
-xdut ac1 ac2 vout 0 vref kanuka_rectifier
-xpnp ac1 ac2 vout 0 drain_pnp
+{dut}
 xload vout 0 output_load point={supply} current={current}
 
 * bench reference through its source impedance
@@ -32,38 +31,47 @@ rreference reference vref 10k
 
 .ic v(vout)={supply}
 .control
-save time v(ac1) v(ac2) v(vout) i(vprobe) v(xdut.gate1) v(xdut.gate2) v(xdut.ready) v(xpickup.n0) v(xpickup.n1) i(l.xpickup.l2) {drains}
+save time v(ac1) v(ac2) v(vout) i(vprobe) {probes} v(xpickup.n0) v(xpickup.n1) i(l.xpickup.l2) {drains}
 tran 0.5n {stop}u 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata {data} v(ac1) v(ac2) v(vout) i(vprobe) v(xdut.gate1) v(xdut.gate2) v(xdut.ready) v(xpickup.n0) v(xpickup.n1) i(l.xpickup.l2) {drains}
+wrdata {data} v(ac1) v(ac2) v(vout) i(vprobe) {probes} v(xpickup.n0) v(xpickup.n1) i(l.xpickup.l2) {drains}
 .endc
 """
 
 FINGERS = "abcde"
+TRANSISTORS = "xdut ac1 ac2 vout 0 vref kanuka_rectifier\nxpnp ac1 ac2 vout 0 drain_pnp"
+PICKUP = ["v(ac1)", "v(ac2)", "v(vout)", "i(vprobe)", "v(xpickup.n0)", "v(xpickup.n1)", "i(l.xpickup.l2)"]
+PROBES = ["v(xdut.gate1)", "v(xdut.gate2)", "v(xdut.ready)"]
 
 
 def drain_vector(side, finger):
     return f"@m.xdut.xbridge.xmp{side}{finger}.msky130_fd_pr__pfet_g5v0d10v5[id]"
 
 
-def deck(corner, supply, amplitude, header, netlist, data, stop=STOP_US):
-    drains = " ".join(drain_vector(side, finger) for side in "12" for finger in FINGERS)
+def deck(corner, supply, amplitude, header, netlist, data, stop=STOP_US, dut=TRANSISTORS, probes=None, drains=None):
+    """The efficiency deck; a model passes its own instance, its gate and ready vectors and its drain currents."""
+    if drains is None:
+        drains = [drain_vector(side, finger) for side in "12" for finger in FINGERS]
     return DECK.format(corner=corner, supply=supply, header=header, netlist=netlist, root=ROOT, amplitude=amplitude,
-                       peak=supply + 0.1, current=LOAD_CURRENT, stop=stop, drains=drains, data=data)
+                       peak=supply + 0.1, current=LOAD_CURRENT, stop=stop, dut=dut, probes=" ".join(probes or PROBES),
+                       drains=" ".join(drains), data=data)
+
+
+def pickup_table(raw):
+    """The columns that every rectifier run shares: ac nodes, rail, pickup and coil."""
+    return {
+        "time": raw["time"], "ac1": raw["v(ac1)"], "ac2": raw["v(ac2)"], "vout": raw["v(vout)"],
+        "input_current": raw["i(vprobe)"], "coil_voltage": raw["v(xpickup.n0)"] - raw["v(xpickup.n1)"],
+        "inductance": INDUCTANCE, "coil_current": raw["i(l.xpickup.l2)"],
+    }
 
 
 def measure(data, supply):
-    names = ["v(ac1)", "v(ac2)", "v(vout)", "i(vprobe)", "v(xdut.gate1)", "v(xdut.gate2)", "v(xdut.ready)",
-             "v(xpickup.n0)", "v(xpickup.n1)", "i(l.xpickup.l2)"]
-    names += [drain_vector(side, finger) for side in "12" for finger in FINGERS]
+    names = PICKUP + PROBES + [drain_vector(side, finger) for side in "12" for finger in FINGERS]
     raw = cycles.read_table(data, names)
-    table = {
-        "time": raw["time"], "ac1": raw["v(ac1)"], "ac2": raw["v(ac2)"], "vout": raw["v(vout)"],
-        "input_current": raw["i(vprobe)"], "gate1": raw["v(xdut.gate1)"], "gate2": raw["v(xdut.gate2)"], "ready": raw["v(xdut.ready)"],
-        "coil_voltage": raw["v(xpickup.n0)"] - raw["v(xpickup.n1)"], "inductance": INDUCTANCE,
-        "coil_current": raw["i(l.xpickup.l2)"],
-    }
+    table = pickup_table(raw)
+    table.update(gate1=raw["v(xdut.gate1)"], gate2=raw["v(xdut.gate2)"], ready=raw["v(xdut.ready)"])
     for side in "12":
         magnitude = sum(raw[drain_vector(side, finger)] for finger in FINGERS)
         table["drain" + side] = cycles.oriented(magnitude, table["ac" + side], table["vout"])
