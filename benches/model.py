@@ -72,12 +72,12 @@ print mp_gate_v
 dc vother_swept -{drop} {supply} 2m
 meas dc mn_gate_v when i(vn_swept)={threshold_current}
 print mn_gate_v
-dc vemitter 0.3 0.95 0.002
+dc vemitter 0.05 0.95 0.002
 meas dc pnp_low_v when i(vemitter_meter)={pnp_low}
 meas dc pnp_high_v when i(vemitter_meter)={pnp_high}
 meas dc pnp_collector_a find i(vcollector) when i(vemitter_meter)={pnp_high}
 print pnp_low_v pnp_high_v pnp_collector_a
-dc vlow -0.3 -0.95 -0.002
+dc vlow -0.05 -0.95 -0.002
 meas dc low_low_v when i(vlow_meter)={low_low}
 meas dc low_high_v when i(vlow_meter)={low_high}
 print low_low_v low_high_v
