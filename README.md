@@ -2,7 +2,7 @@
 
 kanuka-bridge is a SKY130 hard macro that rectifies a 1 MHz parallel-tuned inductive pickup into a 2.5 to 3.6 V rail at 10 mA for a batteryless radio chip. Two high-side PMOS active diodes carry the pickup current into the rail and a cross-coupled NMOS pair returns it from ground. Each active diode is switched by a folded-cascode comparator whose beta-ratio latch sets a turn-off threshold above zero, so the PMOS opens before the current reverses. A hysteretic comparator shorts the pickup through two NMOS switches when the rail rises past 3.75 V. Every device is a 5 V `g5v0d10v5` transistor or the kit's `res_high_po`.
 
-The whole circuit is hand-written transistor schematics with a bench for every transistor row. The active-diode core (`kanuka_active_diode`: comparator, gate driver and reverse guard) is drawn by a gdstk script, checked in Magic and KLayout, matched by netgen, and simulated from its extracted netlist in every bench that uses it. The Verilog-A model is not written yet.
+The whole circuit is hand-written transistor schematics with a bench for every transistor row. The active-diode core (`kanuka_active_diode`: comparator, gate driver and reverse guard) is drawn by a gdstk script, checked in Magic and KLayout, matched by netgen, and simulated from its extracted netlist in every bench that uses it. A Verilog-A model of the whole rectifier, compiled by OpenVAF, takes its parameters from block simulations at each corner, and its efficiency is compared with the transistors' in the same pickup and window.
 
 ## Block diagram
 
@@ -50,7 +50,7 @@ The macro's pins are those of `kanuka_rectifier`:
 
 ## Results
 
-Each row below names its source. The core (`kanuka_active_diode`) is simulated from its extracted layout, capacitance only, in every bench that uses it, so every whole-circuit row and both core configurations judge the extracted core; the other blocks are schematics with junction areas. None comes from the model. A limit is the specification's. The figures come from `signoff run` of both configurations in a clean clone of this landing (`.ci/run`), except where the row says otherwise.
+Each row below names its source. The core (`kanuka_active_diode`) is simulated from its extracted layout, capacitance only, in every bench that uses it, so every whole-circuit row and both core configurations judge the extracted core; the other blocks are schematics with junction areas. None comes from the model, except that model_agreement compares the model with the extracted core. A limit is the specification's. The figures come from `signoff run` of both configurations in a clean clone of this landing (`.ci/run`), except where the row says otherwise.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ Each row below names its source. The core (`kanuka_active_diode`) is simulated f
 | bias_startup | at most 10 us | 2.20 us (0.97 to 2.20 us) | ss_cold | schematic | met |
 | quiescent | at most 250 uA | 246.0 uA | tt, 3.3 V, an ac node at 0.44 of the rail | extracted core | met |
 | efficiency_stretch | at least 82% | 92.1% | tt, 3.3 V | extracted core | met (stretch) |
-| model_agreement | at most 3 points | not built | | | pending |
+| model_agreement | at most 3 points | 0.07 points (0.03 to 0.07) | ss_hot, 2.5 V | model against extracted core, `signoff sim` of the model bench at each corner | met |
 
 DRC finds no error in Magic or KLayout, netgen matches the layout to the schematic (111 devices), and the core covers 16,305 um2.
 
@@ -85,13 +85,45 @@ The extraction adds 4.2 to 5.0 ns to the delay. The schematic figures are from `
 
 On the schematic the comparator takes 7.27 to 8.36 ns of the turn-off, the lock-out and buffers 0.42 to 0.85 ns, and the output stage 0.38 to 0.69 ns. Voff runs from 47.6 mV (ss_cold, 2.5 V) to 105.6 mV (ff_hot, 3.6 V) on the extracted core, and Von from 88.8 to 160.4 mV. The efficiency bench prints the current left in the PMOS at turn-off, the turn-off margin against the coil current's zero and the drop's slopes into each crossing; the current left is 6.6 mA at ss_cold and 2.5 V, 26.1 mA at ff_hot and 2.5 V and 50.0 mA at ff_hot and 3.6 V (46 mA in the first cut, an item of the pending list), and the turn-off margin is 27.9 ns at ss_cold and 2.5 V. In the startup bench `ready` rises at 95 to 138 us, and the rail settles at 2.47 to 2.50 V.
 
+## Model
+
+`model/rectifier.va` is a Verilog-A model of `kanuka_rectifier` with the same ports. It is continuous-time throughout, because OpenVAF compiles the event functions without error and gets them wrong. Each threshold is an internal state that relaxes to a tanh of its comparison, with its hysteresis fed back from the state, and each delay is a state that ramps at a fixed rate. Its parameters are instance parameters in SI units, with defaults near their tt values. `make` compiles it into `build/model/rectifier.osdi`, which `[spice] osdi` in `signoff/adsr.toml` loads into every ngspice run of that configuration, the command benches' own runs too. signoff refuses every bench of that configuration while the file is missing, so `make` must come before any `signoff sim` or `signoff run`.
+
+Each power PMOS conducts from its ac node to vout with a conductance of (Vsg - Vtp)/(Ron (Vdrive - Vtp)), smoothed below the threshold, where Vsg is taken from the higher of the ac node and vout. Its gate is an internal node that the driver pulls to vout or to vss through a capacitance of Qg/Vdrive, so that each pulse draws Qg from the rail. The driver holds the PMOS on while on = decision and (arm or on), ready is high and shorting is off. The decision follows the comparator's trip after the turn-on or turn-off delay, and the trip compares v(ac) - v(vout) with Von while off and with Voff while on. arm is set while the ac node is below 0.42 of the rail and is cleared by a turn-on, which gives one pulse a half cycle. Each low-side NMOS conducts from its ac node to vss by the same law, gated by the other ac node. Each PMOS drain is the emitter of a PNP carrying Is (exp(Veb/(n Vt)) - 1), of which 1/(beta + 1) reaches vout and the rest vss, and each low-side drain is a junction to vss. The controller draws its idle current, and the awake current of a comparator while its ac node is above the wake level. Shorting starts and stops at its trip and release levels on vout, scaled by vref, turns both PMOS off at once and closes the switches from each ac node to vss within 100 ns. ready rises at 2.2 V and falls at 1.76 V, and while it is low both PMOS stay off and only the junctions conduct.
+
+The `model` bench takes the parameters at its own corner and vdd from block simulations, runs the efficiency deck on the model and on the transistors with the same pickup, drive, load and window, and prints both efficiencies and their difference. The gate's edge (0.5 ns), the delay of the shorting switches and the ready levels are defaults, not extracted.
+
+| Parameter | Taken from | tt, 3.3 V | ss_cold, 2.5 V |
+|---|---|---|---|
+| mp_resistance, mn_resistance | MP and MN of the power bridge at vdd of gate drive and 0.1 V of drop | 1.357, 1.110 ohm | 1.586, 1.148 ohm |
+| mp_threshold, mn_threshold | gate-source voltage at which MP or MN carries 1 mA at 0.1 V of drop | 0.957, 0.810 V | 1.131, 0.939 V |
+| short_resistance | MS with its gate at vdd, 0.1 V of drop | 2.241 ohm | 2.328 ohm |
+| pnp_saturation, pnp_emission | the drain PNPs of `tests/cases`, through 1 and 30 mA of emitter current | 16.8 fA, 1.143 | 8.1e-5 fA, 1.141 |
+| pnp_beta | collector over base current at 30 mA | 10.2 | 8.63 |
+| low_saturation, low_emission | the low-side drains of the bridge, through 10 uA and 1 mA | 171 pA, 1.414 | 374 fA, 1.524 |
+| turn_on_v, turn_off_v | the delay deck's slow ramp, extracted core | 112.5, 71.6 mV | 91.3, 49.2 mV |
+| turn_on_delay, turn_off_delay | the delay deck at the corner's drop slopes, extracted core | 6.31, 12.66 ns | 7.95, 12.85 ns |
+| idle_current | the controller with both ac nodes at vss | 61.1 uA | 47.7 uA |
+| awake_current | the increase with one ac node at 0.8 of the rail, the mean of both sides | 174.4 uA | 151.9 uA |
+| gate_charge | the supply's charge over a pulse of the extracted core and its PMOS, less that over a pulse with hold high | 34.7 pC | 24.9 pC |
+| short_trip_v, short_release_v | the shorting deck | 3.765, 3.621 V | 3.768, 3.619 V |
+
+| Corner | Model | Extracted core | Difference | Wall time of the bench |
+|---|---|---|---|---|
+| tt, 3.3 V | 92.32% | 92.29% | 0.03 points | 7.3 to 8.6 min |
+| ss_cold, 2.5 V | 92.30% | 92.28% | 0.02 points | 5.9 to 7.0 min |
+| ss_hot, 2.5 V | 90.05% | 89.98% | 0.07 points | 6.7 min |
+| ff_hot, 3.6 V | 91.25% | 91.19% | 0.06 points | 8.3 min |
+
+At tt the model's PMOS conduction loss is 1.02 mW against the transistors' 1.00 mW and its low-side loss 0.80 mW against 0.80 mW, from the waveforms of the two runs; at none of the four corners does either run carry measurable current in the drain PNPs. The current left in the PMOS at turn-off is less in the model (36 against 45 mA at ff_hot, 6.2 against 6.8 mA at ss_cold), and it charges the tank capacitor in both.
+
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row not met yet and every part not built yet, each with its reason.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together with ngspice 45, OpenVAF and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row not met yet and every part not built yet, each with its reason.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sizing tables into `build/tables` (gm/ID, inverter delay, power-device on-resistance and gate charge at each corner) and the core's GDS into `build/gds` |
+| `make` | builds the sizing tables into `build/tables` (gm/ID, inverter delay, power-device on-resistance and gate charge at each corner), the core's GDS into `build/gds` and the model into `build/model/rectifier.osdi` |
 | `make test` | `make`, the project's unit tests, the pending list, then `signoff run` on each configuration in `signoff/` |
 | `make drives` | searches the pickup drive for each corner and output point on the whole circuit with the extracted core, and rewrites `tests/cases/drives.spice` and the drop slopes of `tests/cases/drop_slopes.spice` (about 12 minutes on 8 cores with the schematic core; about twice that extracted, not timed) |
 | `make crossings` | runs each block's shortest bench and the efficiency bench at the crossings outside CI (`crossings/crossings.toml`) with the core extracted, and writes their table to `build/crossings` (53 minutes with `JOBS=4`) |
@@ -104,8 +136,9 @@ CI (`.ci/run`) installs what it uses and runs `make test`.
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE subcircuits |
+| `model/` | the Verilog-A model of the rectifier |
 | `layout/` | the gdstk script of the core and the script of its picture, `doc/kanuka_active_diode_layout.png` |
-| `benches/` | plain ngspice decks, one a bench; `efficiency.py` runs the efficiency deck for a corner's drive and `cycles.py` measures it cycle by cycle; `delay.py` runs the delay deck at its corner's drop slopes; `drive.py` runs the drive deck at the weak and strong points at once, each its own ngspice run |
+| `benches/` | plain ngspice decks, one a bench; `efficiency.py` runs the efficiency deck for a corner's drive and `cycles.py` measures it cycle by cycle; `delay.py` runs the delay deck at its corner's drop slopes; `drive.py` runs the drive deck at the weak and strong points at once, each its own ngspice run; `model.py` extracts the model's parameters at its corner and runs the efficiency deck on the model and on the transistors |
 | `tests/cases/` | the pickup, the drain PNPs, the output load, the drives, the drop slopes and the turn-off slope, each with the run that made it |
 | `tests/faults/` | the planted faults, as patches |
 | `sizing/` | the scripts of the sizing tables and small generated summaries |
@@ -124,6 +157,7 @@ Each bench runs one ngspice thread a run, and every run uses KLU as its sparse s
 | drive | 220 and 290 us at once | 23 min (tt only) | 1 |
 | overvoltage | 200 us | about 9 min | 4 |
 | efficiency | 40 us | about 2.6 min | 9 |
+| model | the blocks, then 40 us of the model and of the transistors | 6 to 9 min | 4 |
 | turnoff | one core | about 33 s a sample (ss_cold) | 101 |
 | delay | one core | about 2 min | 8 |
 | quiescent | 162 us | 6 min (tt only) | 1 |
