@@ -17,6 +17,11 @@ rreference reference vref 10k
 save v(vout) v(xdut.short_gate) v(xdut.hold)
 tran 1n 200u 0 1n
 
+* waveforms for the plots
+set wr_singlescale
+set wr_vecnames
+wrdata overvoltage.txt v(vout) v(xdut.short_gate) v(xdut.hold)
+
 * peak over a run of five shorting cycles or more; the fifth release must fall inside the run,
 * or the measure fails and the run gives no value
 * short_gate swings to a rail near 3.7 V, so its 2 V crossings are unambiguous

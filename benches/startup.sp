@@ -20,6 +20,11 @@ save v(vout) v(xdut.ready) i(vsubstrate)
 * quarters of the time
 tran 1n 360u 0 4n
 
+* waveforms for the plots
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(vout) v(xdut.ready)
+
 * ready, then about five rail time constants (45 us at tt) to the end of the run
 * ready only rises above a 2 V rail, so its 1 V crossing is unambiguous
 meas tran ready_s when v(xdut.ready)=1 rise=1
