@@ -150,6 +150,16 @@ def turn_on_rise(time, drop, gate, supply, moment):
     return (value_at(time, drop, end) - value_at(time, drop, begin)) / (end - begin)
 
 
+def window_energy(time, rail, differential, input_current, start, stop, load_ohm, capacitance):
+    """Energy given to the load and the output capacitor, and energy taken from the pickup, from start to stop."""
+    delivered = integral(time, rail * rail / load_ohm, start, stop)
+    stored = 0.5 * capacitance * (value_at(time, rail, stop) ** 2 - value_at(time, rail, start) ** 2)
+    taken = integral(time, differential * input_current, start, stop)
+    if taken <= 0:
+        raise MeasureError("the pickup delivers no power in the window")
+    return delivered + stored, taken
+
+
 def efficiency(table, load_ohm, capacitance, supply, drift_limit=1e-3, length=10, tolerance=0.02):
     """Figures of a precharged rectifier run: efficiency, reverse charge, pulses and the state at turn-off."""
     time = table["time"]
@@ -167,11 +177,7 @@ def efficiency(table, load_ohm, capacitance, supply, drift_limit=1e-3, length=10
     if abs(window_rail - supply) > tolerance * supply:
         raise MeasureError(f"the window's mean rail {window_rail:.4f} V lies more than {tolerance:.0%} from {supply:g} V")
 
-    delivered = integral(time, rail * rail / load_ohm, start, stop)
-    stored = 0.5 * capacitance * (value_at(time, rail, stop) ** 2 - value_at(time, rail, start) ** 2)
-    taken = integral(time, differential * table["input_current"], start, stop)
-    if taken <= 0:
-        raise MeasureError("the pickup delivers no power in the window")
+    given, taken = window_energy(time, rail, differential, table["input_current"], start, stop, load_ohm, capacitance)
 
     reverse_worst, counts = 0.0, []
     for a, b in zip(edges[first:last], edges[first + 1:last + 1]):
@@ -207,14 +213,14 @@ def efficiency(table, load_ohm, capacitance, supply, drift_limit=1e-3, length=10
         raise MeasureError("no pmos turns on in the window")
 
     return {
-        "eff_pct": 100.0 * (delivered + stored) / taken,
+        "eff_pct": 100.0 * given / taken,
         "reverse_pct": 100.0 * reverse_worst,
         "pulses_per_cycle": farthest_from_one(counts),
         "rail_v": window_rail,
         "drift_mv": 1e3 * (means[last - 1] - means[first]) / (length - 1),
         "window_us": 1e6 * start,
         "ready_us": 1e6 * ready_time,
-        "pout_mw": 1e3 * (delivered + stored) / (stop - start),
+        "pout_mw": 1e3 * given / (stop - start),
         "pin_mw": 1e3 * taken / (stop - start),
         "off_current_ma": 1e3 * max(turn_off_current),
         "drop_after_mv": 1e3 * max(drop_after),
