@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DRIVE_POINTS := tt-2.5 tt-3.3 tt-3.6 ss_cold-2.5 ss_cold-3.6 ss_hot-2.5 ss_hot-3.6 ff_hot-2.5 ff_hot-3.6
 
-.PHONY: all tables layout test unit signoff pending drives clean
+.PHONY: all tables layout test unit signoff pending drives plots clean
 
 all: tables layout
 
@@ -37,6 +37,17 @@ drives:
 
 clean:
 	rm -rf build
+
+# waveform plots in doc/ from one run each of startup (tt), efficiency (ss_cold, 2.5 V) and overvoltage (tt), with the
+# extracted core; startup takes about 19 minutes and runs beside the other two
+PLOT_RUNS := build/plots
+
+plots: layout
+	rm -rf $(PLOT_RUNS)
+	mkdir -p $(PLOT_RUNS)
+	printf '%s\n' "startup --corner tt" "efficiency --corner ss_cold --at vdd=2.5" "overvoltage --corner tt" | \
+	  xargs -P $(JOBS) -I{} sh -c 'set -- {}; signoff sim signoff/adsr.toml {} --out $(PLOT_RUNS)/$$1 -j 1 > $(PLOT_RUNS)/$$1.log 2>&1'
+	$(PYTHON) scripts/plots.py $(PLOT_RUNS) doc
 
 # each block's shortest bench and the efficiency bench at the crossings outside CI, with the extracted core;
 # rewrites tests/cases/crossing_drives.spice and crossing_slopes.spice, and writes the table to build/crossings
