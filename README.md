@@ -85,6 +85,37 @@ The extraction adds 4.2 to 5.0 ns to the delay. The schematic figures are from `
 
 On the schematic the comparator takes 7.27 to 8.36 ns of the turn-off, the lock-out and buffers 0.42 to 0.85 ns, and the output stage 0.38 to 0.69 ns. Voff runs from 47.6 mV (ss_cold, 2.5 V) to 105.6 mV (ff_hot, 3.6 V) on the extracted core, and Von from 88.8 to 160.4 mV. The efficiency bench prints the current left in the PMOS at turn-off, the turn-off margin against the coil current's zero and the drop's slopes into each crossing; the current left is 6.6 mA at ss_cold and 2.5 V, 26.1 mA at ff_hot and 2.5 V and 50.0 mA at ff_hot and 3.6 V (46 mA in the first cut, an item of the pending list), and the turn-off margin is 27.9 ns at ss_cold and 2.5 V. In the startup bench `ready` rises at 95 to 138 us, and the rail settles at 2.47 to 2.50 V.
 
+## Waveforms
+
+`make plots` draws these from one run each of the benches named below, on the transistor circuit with the extracted core. Each plot names its bench and corner.
+
+![Start-up at tt](doc/startup_tt.png)
+
+From zero at the weak drive with 10 mA (startup bench, tt), `ready` rises at 109.7 us with the rail at 2.17 V, and the rail settles at 2.477 V (t90 118.5 us).
+
+![One cycle at ss_cold](doc/efficiency_cycle_ss_cold.png)
+
+One cycle of active diode 1 at ss_cold and 2.5 V (efficiency bench): `gate1` falls once ac1 passes the rail, rises ahead of the coil current's zero, and ac1 then rises about 0.12 V above the rail on the current left at turn-off (6.8 mA).
+
+![A shorting cycle at tt](doc/shorting_cycle_tt.png)
+
+At twice the strong drive with 1 mA (overvoltage bench, tt), shorting holds the rail between about 3.64 and 3.77 V. While `short_gate` is high the rail falls on its load, and each release lets a few cycles lift it back past the trip.
+
+## Passive bridge
+
+`benches/passive_bridge.sp` replaces the rectifier by a full bridge of four `sky130_fd_pr__diode_pw2nd_05v5` (n+ to p-well) diodes of 5000 um2 each, with the pickup, weak drive and 220 nF and 250 ohm load of the efficiency bench at 2.5 V. The n+ to p-well diode is used on both sides because it forms no parasitic PNP to the substrate. The high pair sits in isolated p-wells over a deep n-well tied to vout, whose own bipolar has its emitter and collector both on vout. The p+ to n-well diode would form the same vertical PNP as the PMOS drains. Each diode has about the active area of one power PMOS (5 mm by 0.5 um), and the 66.5 mA peak is 13 uA/um2 (1.3 kA/cm2). The bench runs from zero for 600 us and measures the last 10 whole cycles with the efficiency bench's definitions. It has no row and is run by `signoff sim signoff/adsr.toml passive_bridge --corner tt` (8 s). The active figures are those of the efficiency bench at tt and 2.5 V, whose rail starts precharged, on the extracted core.
+
+| Figure (tt, weak drive, 250 ohm) | Passive bridge | Active rectifier |
+|---|---|---|
+| rail | 2.318 V | 2.494 V |
+| efficiency at the rectifier's terminals | 61.1% | 90.7% |
+| output power | 21.5 mW | 24.8 mW |
+| input power | 35.1 mW | 27.3 mW |
+| tank peak | 3.82 V | |
+| peak diode current | 66.5 mA | |
+
+The kit's diode model has an effective series resistance of about 2e-13 ohm at this area, which stalls ngspice's time step, so the bench sets `rs_int=0` as the kit's own ESD diode does. The series resistance of the well and contacts is therefore left out, as is the p-well to deep n-well junction, whose kit model has the same fault and lies in parallel with each high-side diode. A run outside the bench with 1 ohm in series with each diode gave 59.8% at a 2.309 V rail, and diodes of 2500 and 10000 um2 gave 60.3% and 62.0%.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row not met yet and every part not built yet, each with its reason.
@@ -95,6 +126,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | `make test` | `make`, the project's unit tests, the pending list, then `signoff run` on each configuration in `signoff/` |
 | `make drives` | searches the pickup drive for each corner and output point on the whole circuit with the extracted core, and rewrites `tests/cases/drives.spice` and the drop slopes of `tests/cases/drop_slopes.spice` (about 12 minutes on 8 cores with the schematic core; about twice that extracted, not timed) |
 | `make crossings` | runs each block's shortest bench and the efficiency bench at the crossings outside CI (`crossings/crossings.toml`) with the core extracted, and writes their table to `build/crossings` (71 minutes with `JOBS=3`) |
+| `make plots` | runs the startup bench at tt, the efficiency bench at ss_cold and 2.5 V and the overvoltage bench at tt with the extracted core into `build/plots`, and draws the waveform plots in `doc/` (22 minutes with `JOBS=2`, set by the startup run) |
 | `signoff sim signoff/adsr.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 CI (`.ci/run`) installs what it uses and runs `make test`.
@@ -109,7 +141,7 @@ CI (`.ci/run`) installs what it uses and runs `make test`.
 | `tests/cases/` | the pickup, the drain PNPs, the output load, the drives, the drop slopes and the turn-off slope, each with the run that made it |
 | `tests/faults/` | the planted faults, as patches |
 | `sizing/` | the scripts of the sizing tables and small generated summaries |
-| `scripts/` | the drive search and the crossings' scripts |
+| `scripts/` | the drive search, the crossings' scripts and the waveform plots |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings outside CI |
 | `doc/` | the design review, the crossings and a note for each design failure |
