@@ -121,7 +121,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - With one ac node held between the rails where its comparator wakes, the awake comparator and the crowbar current of the inverters on ``sense`` draw more than 250 uA at tt and 3.3 V. The quiescent bench held the node at half the rail, just below the wake level, so the row passed.
      - serious
      - Confirmed: a scratch DC sweep of the extracted core at tt, 3.3 V stays above 250 uA from 1.90 to 2.28 V of ac1. The quiescent bench now steps each ac node from 0.30 to 0.80 of the rail and judges the worst step. Both inverters on ``sense`` are now long and weak (0.42/2 um), which moves the wake to about 0.42 of the rail at tt and leaves little crowbar current (failure note Quiescent current in the comparator's wake band).
-     - Row quiescent, extracted core (``signoff sim signoff/adsr.toml quiescent --corner tt``): 279.7 uA at 0.60 of the rail before the fix, 244.1 uA at the worst step after it, and 60.3 uA with both nodes at vss; 246.0 uA at 0.44 of the rail in the clean-clone run of the final circuit, whose bias block no longer has the shunts.
+     - Row quiescent, extracted core (``signoff sim signoff/adsr.toml quiescent --corner tt``): 279.7 uA at 0.60 of the rail before the fix, 244.1 uA at the worst step after it, and 60.3 uA with both nodes at vss; 246.0 uA at 0.44 of the rail in a clean-clone run without the bias block's shunts, before A2 to A4 were mended, and 243.4 uA at 0.425 of the rail in the clean-clone run of the final circuit.
    * - A2
      - The fold switches sit in the fold sources' source leads. As they close at wake, the step couples through the fold sources' gate capacitance onto ``ibias`` and pulls the mirror's source-gate voltage down by 170 to 230 mV for about 150 ns, while the turn-on follows the wake by 34 to 62 ns. The delay bench wakes the core at least 130 ns ahead and does not see it.
      - erodes a margin

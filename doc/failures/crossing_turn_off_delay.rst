@@ -1,7 +1,7 @@
 Turn-off delay at ff with high passives
 =======================================
 
-At the crossing of fast process with high passives, 85 C and 3.6 V (``ff_high_hot`` in the crossings' configuration), the core's delay bench gives 15.47 ns on the extracted core, above the 15 ns of the specification's delay row. At the same crossing and 2.5 V it gives 13.95 ns, and over the locked corners 12.59 to 14.41 ns. Figures from ``make crossings JOBS=4`` (Crossings outside CI).
+At the crossing of fast process with high passives, 85 C and 3.6 V (``ff_high_hot`` in the crossings' configuration), the core's delay bench gives 15.47 ns on the extracted core, above the 15 ns of the specification's delay row. At the same crossing and 2.5 V it gives 13.95 ns, and over the locked corners 12.41 to 14.67 ns. Figures from ``make crossings JOBS=4`` (Crossings outside CI).
 
 Cause
 -----
@@ -26,4 +26,4 @@ The locked corners are from ``signoff sim signoff/adsr.toml bias --corner tt,ff_
 Status
 ------
 
-Not mended; the case stands in ``signoff/pending``. In a scratch copy with both reference resistors 110 um long instead of 122 um, about 11% more reference current, the delay at this crossing and 3.6 V fell to 14.46 ns (``signoff sim crossings/crossings.toml delay --corner ff_high_hot --at vdd=3.6``, extracted core). The comparator's current follows the same reference at tt, so that change would lift the quiescent row by roughly 11% of the comparator's share, past the 250 uA of the specification, which the final circuit meets at 246 uA; that estimate was not simulated. A mend needs a reference that spreads less over the crossings, or current freed elsewhere in the controller, and has not been tried.
+Not mended; the case stands in ``signoff/pending``. In a scratch copy with both reference resistors 110 um long instead of 122 um, about 11% more reference current, the delay at this crossing and 3.6 V fell to 14.46 ns (``signoff sim crossings/crossings.toml delay --corner ff_high_hot --at vdd=3.6``, extracted core). The comparator's current follows the same reference at tt, so that change would lift the quiescent row by roughly 11% of the comparator's share, past the 250 uA of the specification, which the final circuit meets at 243.4 uA; that estimate was not simulated. A mend needs a reference that spreads less over the crossings, or current freed elsewhere in the controller, and has not been tried.

@@ -11,4 +11,4 @@ delay, every corner and point           12.81 to 14.59 ns  ``signoff run signoff
 Voff, every corner and point            47.6 to 95.3 mV    the same run
 ======================================  =================  ==========================================================================
 
-These runs had the bias block's high-rail shunts, since taken out (failure note Current left at turn-off at ff_hot and 3.6 V); without them the clean-clone run of ``.ci/run`` gives 246.0 uA at the worst step, 0.44 of the rail. DRC and LVS passed in the same run of ``signoff/active_diode.toml``. The wake level was not measured at the other corners.
+These runs had the bias block's high-rail shunts, since taken out (failure note Current left at turn-off at ff_hot and 3.6 V); without them the clean-clone run of ``.ci/run`` gives 246.0 uA at the worst step, 0.44 of the rail, and after the later changes of the fold sources and the reference (design review A2 to A4) 243.4 uA at 0.425 of the rail. DRC and LVS passed in the same run of ``signoff/active_diode.toml``. The wake level was not measured at the other corners.

@@ -50,40 +50,41 @@ The macro's pins are those of `kanuka_rectifier`:
 
 ## Results
 
-Each row below names its source. The core (`kanuka_active_diode`) is simulated from its extracted layout, capacitance only, in every bench that uses it, so every whole-circuit row and both core configurations judge the extracted core; the other blocks are schematics with junction areas. None comes from the model. A limit is the specification's. The figures come from `signoff run` of both configurations in a clean clone of this landing (`.ci/run`), except where the row says otherwise.
+Each row below names its source. The core (`kanuka_active_diode`) is simulated from its extracted layout, capacitance only, in every bench that uses it, so every whole-circuit row and both core configurations judge the extracted core; the other blocks are schematics with junction areas. None comes from the model. A limit is the specification's. The figures come from `signoff run` of both configurations in a clean clone with an empty HOME (`.ci/run`) of the commit before the one that wrote this table, which changed only documents, the pending list and the crossings' cases; signoff's own table words every row "met on the schematic" even where the core is extracted.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| efficiency | at least 75% | 89.5% (89.5 to 93.7%) | ff_hot, 2.5 V | extracted core | met |
+| efficiency | at least 75% | 88.7% (88.7 to 93.9%) | ff_hot, 2.5 V | extracted core | met |
 | reverse_charge | at most 2% | 3.3e-5% | ff_hot, 3.6 V | extracted core | met |
 | one_pulse | exactly 1 | 1 | every corner and point | extracted core | met |
-| weak_rail | 2.475 to 2.525 V | 2.487 V | tt | extracted core | met |
-| strong_rail | 3.564 to 3.636 V | 3.571 V | tt | extracted core | met |
+| weak_rail | 2.475 to 2.525 V | 2.478 V | tt | extracted core | met |
+| strong_rail | 3.564 to 3.636 V | 3.579 V | tt | extracted core | met |
 | turn_off_yield | at least 0.98 of 100 samples | 1.00 | ss_cold | extracted core | met |
-| turn_off_margin (project) | mean less 3 sigma above 0 | 4.9 ns (26.9 ns mean, 7.3 ns rms, 7.9 ns least) | ss_cold | extracted core | met |
-| delay | at most 15 ns | 14.59 ns (12.57 to 14.59 ns) | ss_hot, 2.5 V | extracted core | met |
-| delay_stretch | at most 8 ns | 14.59 ns | ss_hot, 2.5 V | extracted core | missed (stretch) |
-| voff_positive (project) | above 0 | 47.6 mV (47.6 to 105.6 mV) | ss_cold, 2.5 V | extracted core | met |
-| overvoltage | at most 4.0 V | 3.790 V (3.784 to 3.790 V) | ss_cold | extracted core | met |
-| shorting_trip | 3.6 to 4.0 V over 30 samples | 3.735 to 3.794 V | tt | schematic | met |
-| startup | at most 200 us | 132.5 us (109.0 to 132.5 us) | ss_hot | extracted core | met |
-| bias_startup | at most 10 us | 2.20 us (0.97 to 2.20 us) | ss_cold | schematic | met |
-| quiescent | at most 250 uA | 246.0 uA | tt, 3.3 V, an ac node at 0.44 of the rail | extracted core | met |
-| efficiency_stretch | at least 82% | 92.1% | tt, 3.3 V | extracted core | met (stretch) |
+| turn_off_margin (project) | mean less 3 sigma above 0 | 8.3 ns (29.9 ns mean, 7.2 ns rms, 15.0 ns least) | ss_cold | extracted core | met |
+| turn_off_nominal (project) | early without mismatch | 1 (30.2 ns of margin) | ss_cold | extracted core | met |
+| delay | at most 15 ns | 14.67 ns (12.41 to 14.67 ns) | ss_cold, 3.6 V | extracted core | met |
+| delay_stretch | at most 8 ns | 14.67 ns | ss_cold, 3.6 V | extracted core | missed (stretch) |
+| voff_positive (project) | above 0 | 47.9 mV (47.9 to 101.5 mV) | ss_cold, 3.6 V | extracted core | met |
+| overvoltage | at most 4.0 V | 3.785 V (3.767 to 3.785 V) | ss_cold | extracted core | met |
+| shorting_trip | 3.6 to 4.0 V over 30 samples | 3.733 to 3.794 V | tt | schematic | met |
+| startup | at most 200 us | 133.5 us (110.0 to 133.5 us) | ss_hot | extracted core | met |
+| bias_startup | at most 10 us | 3.16 us (1.76 to 3.16 us) | ss_cold | schematic | met |
+| quiescent | at most 250 uA | 243.4 uA | tt, 3.3 V, an ac node at 0.425 of the rail | extracted core | met |
+| efficiency_stretch | at least 82% | 92.3% | tt, 3.3 V | extracted core | met (stretch) |
 | model_agreement | at most 3 points | not built | | | pending |
 
-DRC finds no error in Magic or KLayout, netgen matches the layout to the schematic (111 devices), and the core covers 16,305 um2.
+DRC finds no error in Magic or KLayout, netgen matches the layout to the schematic, and the core covers 15,448 um2. The planted faults are caught: an opened latch bar in the layout fails LVS, and a third Moff unit in the latch fails turn_off_nominal.
 
-The extraction adds 4.2 to 5.0 ns to the delay. The schematic figures are from `signoff sim signoff/active_diode.toml delay --schematic`, whose schematic has no wire loads, run before the inverters on `sense` became long; the extracted figures are from the clean-clone run of this landing.
+The extraction adds 3.9 to 5.7 ns to the delay. The schematic figures are from `signoff sim signoff/active_diode.toml delay --schematic` on this circuit, whose schematic has no wire loads; the extracted ones are from the clean-clone run.
 
 | Corner | Schematic, 2.5 V | Extracted, 2.5 V | Schematic, 3.6 V | Extracted, 3.6 V |
 |---|---|---|---|---|
-| tt | 8.70 ns | 13.17 ns | 8.20 ns | 12.57 ns |
-| ss_cold | 8.53 ns | 13.50 ns | 8.12 ns | 12.82 ns |
-| ss_hot | 9.90 ns | 14.59 ns | 9.11 ns | 13.50 ns |
-| ff_hot | 8.92 ns | 13.09 ns | 8.34 ns | 12.70 ns |
+| tt | 8.36 ns | 12.57 ns | 8.19 ns | 12.89 ns |
+| ss_cold | 8.20 ns | 12.85 ns | 8.94 ns | 14.67 ns |
+| ss_hot | 9.47 ns | 13.93 ns | 9.20 ns | 13.66 ns |
+| ff_hot | 8.48 ns | 12.41 ns | 8.28 ns | 12.69 ns |
 
-On the schematic the comparator takes 7.27 to 8.36 ns of the turn-off, the lock-out and buffers 0.42 to 0.85 ns, and the output stage 0.38 to 0.69 ns. Voff runs from 47.6 mV (ss_cold, 2.5 V) to 105.6 mV (ff_hot, 3.6 V) on the extracted core, and Von from 88.8 to 160.4 mV. The efficiency bench prints the current left in the PMOS at turn-off, the turn-off margin against the coil current's zero and the drop's slopes into each crossing; the current left is 6.6 mA at ss_cold and 2.5 V, 26.1 mA at ff_hot and 2.5 V and 50.0 mA at ff_hot and 3.6 V (46 mA in the first cut, an item of the pending list), and the turn-off margin is 27.9 ns at ss_cold and 2.5 V. In the startup bench `ready` rises at 95 to 138 us, and the rail settles at 2.47 to 2.50 V.
+On the schematic the comparator takes 6.94 to 8.20 ns of the turn-off, the lock-out and buffers 0.43 to 0.84 ns, and the output stage 0.38 to 0.69 ns. Von runs from 82.5 to 153.9 mV on the extracted core. The efficiency bench prints the current left in the PMOS at turn-off, the turn-off margin against the coil current's zero and the drop's slopes into each crossing; the current left is 6.8 mA at ss_cold and 2.5 V, 28.0 mA at ff_hot and 2.5 V and 44.6 mA at ff_hot and 3.6 V, and the margin is 29.4 ns at ss_cold and 2.5 V, the least over the eight points. In the startup bench `ready` rises at 96 to 143 us on a rail of 2.14 to 2.25 V, and the rail settles at 2.447 to 2.496 V.
 
 ## Tools
 
@@ -116,16 +117,16 @@ CI (`.ci/run`) installs what it uses and runs `make test`.
 
 ## Run time
 
-Each bench runs one ngspice thread a run, and every run uses KLU as its sparse solver, which gave the same figures to their printed digits and about 20% less time. The wall times below were read from the clean-clone run of this landing on 8 cores. The extracted core makes the whole circuit about twice as slow to simulate as its schematic did. signoff starts the rows in the order of the limits file, so the four startup runs start only after the efficiency, drive and turn-off runs, and they set the end of CI. The clean-clone run took about 45 minutes in all, over the 30 minutes that CI aims at and within the 120 minutes that it is given.
+Each bench runs one ngspice thread a run, and every run uses KLU as its sparse solver, which gave the same figures to their printed digits and about 20% less time. The extracted core makes the whole circuit about twice as slow to simulate as its schematic did. signoff starts the rows in the order of the limits file, so the four startup runs start only after the efficiency, drive and turn-off runs, and they set the end of CI. The last clean-clone run took 64.6 minutes on 8 cores, over the 30 minutes that CI aims at and within the 120 minutes that it is given; other simulations shared the machine for most of it, so the wall times below, read from that run's folders, are longer than on an idle machine (the clean-clone run before it, with a 310 us startup, took about 45 minutes).
 
 | Bench | Simulated | Wall time per run | Runs |
 |---|---|---|---|
-| startup | 360 us | about 22 min | 4 |
-| drive | 220 and 290 us at once | 23 min (tt only) | 1 |
-| overvoltage | 200 us | about 9 min | 4 |
-| efficiency | 40 us | about 2.6 min | 9 |
-| turnoff | one core | about 33 s a sample (ss_cold) | 101 |
-| delay | one core | about 2 min | 8 |
-| quiescent | 162 us | 6 min (tt only) | 1 |
+| startup | 360 us | 21 to 28 min | 4 |
+| drive | 220 and 290 us at once | 42 min (tt only) | 1 |
+| overvoltage | 200 us | 13 to 14 min | 4 |
+| efficiency | 40 us | about 5 min | 9 |
+| turnoff | one core | 54 to 80 s a sample (ss_cold) | 101 |
+| delay | one core | about 3 min | 8 |
+| quiescent | 162 us | 8.6 min (tt only) | 1 |
 | shorting | one block | seconds a sample (tt) | 30 |
 | bias | one block | seconds | 4 |
