@@ -124,7 +124,7 @@ At tt the model's PMOS conduction loss is 1.02 mW against the transistors' 1.00 
 
 ![Start-up at tt](doc/startup_tt.png)
 
-From zero at the weak drive with 10 mA (startup bench, tt), `ready` rises at 109.7 us with the rail at 2.17 V, and the rail settles at 2.477 V (t90 118.5 us).
+From zero at the weak drive with 10 mA (startup bench, tt), `ready` rises at 109.6 us with the rail at 2.17 V, and the rail settles at 2.477 V (t90 118.5 us).
 
 ![One cycle at ss_cold](doc/efficiency_cycle_ss_cold.png)
 
