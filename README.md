@@ -2,7 +2,7 @@
 
 kanuka-bridge is a SKY130 hard macro that rectifies a 1 MHz parallel-tuned inductive pickup into a 2.5 to 3.6 V rail at 10 mA for a batteryless radio chip. Two high-side PMOS active diodes carry the pickup current into the rail and a cross-coupled NMOS pair returns it from ground. Each active diode is switched by a folded-cascode comparator whose beta-ratio latch sets a turn-off threshold above zero, so the PMOS opens before the current reverses. A hysteretic comparator shorts the pickup through two NMOS switches when the rail rises past 3.75 V. Every device is a 5 V `g5v0d10v5` transistor or the kit's `res_high_po`.
 
-The whole circuit is hand-written transistor schematics with a bench for every transistor row. The active-diode core (`kanuka_active_diode`: comparator, gate driver and reverse guard) is drawn by a gdstk script, checked in Magic and KLayout, matched by netgen, and simulated from its extracted netlist in every bench that uses it. A Verilog-A model of the whole rectifier, compiled by OpenVAF, takes its parameters from block simulations at each corner, and its efficiency is compared with the transistors' in the same pickup and window.
+The whole circuit is hand-written transistor schematics with a bench for every transistor row. The active-diode core (`kanuka_active_diode`: comparator, gate driver and reverse guard) is drawn by a gdstk script, checked in Magic and KLayout, matched by netgen, and simulated from its extracted netlist in every bench that uses it. A Verilog-A model of the whole rectifier, compiled by OpenVAF, takes its parameters from block simulations at each corner, and its efficiency is compared with the transistors' in the same pickup and window. The datasheet, `doc/datasheet.rst`, gives the macro's pins, conditions and characteristics for an integrator.
 
 ## Block diagram
 
@@ -73,7 +73,7 @@ Each row below names its source. The core (`kanuka_active_diode`) is simulated f
 | efficiency_stretch | at least 82% | 92.3% | tt, 3.3 V | extracted core | met (stretch) |
 | model_agreement | at most 3 points | 0.07 points (0.02 to 0.07) | ss_hot, 2.5 V | model against the extracted core, `signoff sim signoff/adsr.toml model` at each corner | met |
 
-DRC finds no error in Magic or KLayout, netgen matches the layout to the schematic, and the core covers 15,448 um2. The planted faults are caught: an opened latch bar in the layout fails LVS, and a third Moff unit in the latch fails turn_off_nominal.
+DRC finds no error in Magic or KLayout, netgen matches the layout to the schematic, and the core covers 15,448 um2. The planted faults are caught: an opened latch bar in the layout fails LVS, a third Moff unit in the latch fails turn_off_nominal, and comparator reference resistors drawn 100 um long instead of 122 um fail quiescent (planted after that run; on a patched copy the quiescent bench gave 285.3 uA at tt).
 
 The extraction adds 3.9 to 5.7 ns to the delay. The schematic figures are from `signoff sim signoff/active_diode.toml delay --schematic` on this circuit, whose schematic has no wire loads; the extracted ones are from the clean-clone run.
 
