@@ -83,3 +83,16 @@ crossings: layout
 	  $(CROSSING_RUNS)/delay.log > $(CROSSING_RUNS)/table.rst || status=1; \
 	cat $(CROSSING_RUNS)/table.rst; \
 	exit $$status
+
+# efficiency of the model against load and drive at tt, ss_cold and ff_hot, from each corner's model bench; writes
+# doc/sweep_load.csv, doc/sweep_coupling.csv and their plots
+SWEEP_CORNERS := tt ss_cold ff_hot
+SWEEP_RUNS := build/sweeps
+
+.PHONY: sweeps
+sweeps: layout model
+	rm -rf $(SWEEP_RUNS)
+	mkdir -p $(SWEEP_RUNS)
+	printf '%s\n' $(SWEEP_CORNERS) | xargs -P $(JOBS) -I{} sh -c 'OMP_NUM_THREADS=1 signoff sim signoff/adsr.toml model \
+	  --corner {} --out $(SWEEP_RUNS)/{} -j 1 > $(SWEEP_RUNS)/{}.log 2>&1 || true'
+	OMP_NUM_THREADS=1 $(PYTHON) scripts/sweeps.py $(SWEEP_RUNS) doc --jobs $(JOBS)
