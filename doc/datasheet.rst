@@ -297,4 +297,38 @@ Noise is not stated. ngspice has no periodic noise analysis and its devices are 
 Sweeps of the model
 -------------------
 
-Not written yet.
+``make sweeps`` takes the model's parameters at tt (3.3 V), ss at -40 C (2.5 V) and ff at 85 C (3.6 V) from the model bench of each corner, which also gives the transistor point at 10 mA, and then runs the model alone. Each corner's parameters are used at every rail, so the ss figures at 3.3 and 3.6 V are likely a little kind. The run took 11.5 minutes with ``JOBS=4``, of which the three model benches took 7.3 to 7.9 minutes side by side and the model's own runs 2.8 minutes. The results are in ``doc/sweep_load.csv`` and ``doc/sweep_coupling.csv``, written by ``scripts/sweeps.py``.
+
+.. image:: sweep_load.png
+
+Efficiency against load, the rail held at 2.5, 3.3 and 3.6 V by a drive searched for each point (model; the stars are the transistor runs with the extracted core). All 54 points settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2.5 V
+     - 3.3 V
+     - 3.6 V
+     - Transistors at 10 mA (model)
+   * - tt
+     - 76.2 to 90.5%
+     - 76.7 to 92.6%
+     - 75.7 to 93.1%
+     - 92.29% at 3.3 V (92.32%)
+   * - ss, -40 C
+     - 79.7 to 92.3%
+     - 78.9 to 94.1%
+     - 79.3 to 94.6%
+     - 92.28% at 2.5 V (92.31%)
+   * - ff, 85 C
+     - 72.1 to 88.8%
+     - 73.0 to 91.2%
+     - 72.6 to 91.8%
+     - 91.19% at 3.6 V (91.26%)
+
+The low end of each range is at 1 mA, where the controller's current is a larger share of the output.
+
+.. image:: sweep_coupling.png
+
+Efficiency and rail against drive at a 10 mA sink, from a rail precharged to 2.5 V over 800 us (model). At 0.9 of the weak drive (0.662 V) the rail falls through ``ready``'s fall level and collapses at tt and ff; at ss the model run stopped on its time step after the collapse, and the point is marked failed. At 0.751 V the rail settles at 2.59 to 2.76 V. From about 0.85 V shorting takes over (at ff first), and from 0.966 V up to twice the strong drive the rail averages 3.65 to 3.67 V between about 3.55 and 3.76 V, with the efficiency falling from about 87% to 69 to 72%, since the shorted pickup still carries its circulating current.

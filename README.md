@@ -159,6 +159,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | `make test` | `make`, the project's unit tests, the pending list, then `signoff run` on each configuration in `signoff/` |
 | `make drives` | searches the pickup drive for each corner and output point on the whole circuit with the extracted core, and rewrites `tests/cases/drives.spice` and the drop slopes of `tests/cases/drop_slopes.spice` (about 12 minutes on 8 cores with the schematic core; about twice that extracted, not timed) |
 | `make crossings` | runs each block's shortest bench and the efficiency bench at the crossings outside CI (`crossings/crossings.toml`) with the core extracted, and writes their table to `build/crossings` (53 minutes with `JOBS=4`) |
+| `make sweeps` | takes the model's parameters at tt, ss_cold and ff_hot from the model bench and sweeps the model's efficiency over load and drive, writing `doc/sweep_load.csv`, `doc/sweep_coupling.csv` and their plots (11.5 minutes with `JOBS=4`) |
 | `make plots` | runs the startup bench at tt, the efficiency bench at ss_cold and 2.5 V and the overvoltage bench at tt with the extracted core into `build/plots`, and draws the waveform plots in `doc/` (22 minutes with `JOBS=2`, set by the startup run) |
 | `signoff sim signoff/adsr.toml BENCH --corner tt` | one bench at one corner, while designing |
 
