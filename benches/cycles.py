@@ -11,8 +11,8 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_rows(path):
+    """Header and rows of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -21,6 +21,12 @@ def read_table(path, names):
         raise MeasureError(f"can't read {path}: {error}") from None
     if not header or header[0] != "time":
         raise MeasureError(f"{path} has no time column")
+    return header, rows
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    header, rows = read_rows(path)
     if rows.shape[0] < 3 or rows.shape[1] != len(header):
         raise MeasureError(f"{path} holds {rows.shape[0]} rows of {rows.shape[1]} columns for {len(header)} names")
     if not numpy.all(numpy.isfinite(rows)) or numpy.any(numpy.diff(rows[:, 0]) <= 0):

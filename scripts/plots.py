@@ -80,6 +80,15 @@ def save(figure, path):
     print(f"{path}: {Path(path).stat().st_size // 1024} kB")
 
 
+def finish(figure, panels, title, bench, corner, folder, path):
+    for axes in panels:
+        axes.grid(alpha=0.3)
+    panels[0].set_title(title, fontsize=11)
+    caption(figure, bench, corner, core_source(folder))
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, path)
+
+
 def startup(runs, path):
     folder = run_folder(runs, "startup", "tt")
     table = waveforms(folder, "startup.txt", ["v(vout)", "v(xdut.ready)"])
@@ -91,12 +100,7 @@ def startup(runs, path):
     ready.set_ylabel("ready (V)")
     ready.set_xlabel("time (us)")
     ready.set_xlim(time[0], time[-1])
-    for axes in (rail, ready):
-        axes.grid(alpha=0.3)
-    rail.set_title("Start-up from zero at the weak drive, 10 mA load", fontsize=11)
-    caption(figure, "startup", "tt", core_source(folder))
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, path)
+    finish(figure, (rail, ready), "Start-up from zero at the weak drive, 10 mA load", "startup", "tt", folder, path)
 
 
 def cycle(runs, path):
@@ -117,12 +121,7 @@ def cycle(runs, path):
     coil.set_ylabel("coil (mA)")
     coil.set_xlabel("time from the tank voltage's rising zero (ns)")
     coil.set_xlim(time[0], time[-1])
-    for axes in (node, gate, coil):
-        axes.grid(alpha=0.3)
-    node.set_title("One cycle of active diode 1 at 2.5 V, 10 mA load", fontsize=11)
-    caption(figure, "efficiency", "ss_cold", core_source(folder))
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, path)
+    finish(figure, (node, gate, coil), "One cycle of active diode 1 at 2.5 V, 10 mA load", "efficiency", "ss_cold", folder, path)
 
 
 def shorting(runs, path):
@@ -141,12 +140,7 @@ def shorting(runs, path):
     control.set_xlabel("time (us)")
     control.set_xlim(time[0], time[-1])
     control.legend(loc="center right", fontsize=8)
-    for axes in (rail, control):
-        axes.grid(alpha=0.3)
-    rail.set_title("A shorting cycle at twice the strong drive, 1 mA load", fontsize=11)
-    caption(figure, "overvoltage", "tt", core_source(folder))
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, path)
+    finish(figure, (rail, control), "A shorting cycle at twice the strong drive, 1 mA load", "overvoltage", "tt", folder, path)
 
 
 def main():

@@ -202,14 +202,9 @@ def load_point(task):
 
 def read_partial(path, names):
     """Columns of a wrdata file up to its first row that is not a number, as an aborted run leaves it."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = numpy.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise cycles.MeasureError(f"can't read {path}: {error}") from None
-    if not header or header[0] != "time" or rows.shape[1] != len(header):
-        raise cycles.MeasureError(f"{path} has no time column or a row of the wrong length")
+    header, rows = cycles.read_rows(path)
+    if rows.shape[1] != len(header):
+        raise cycles.MeasureError(f"{path} has a row of the wrong length")
     bad = ~numpy.all(numpy.isfinite(rows), axis=1)
     bad[1:] |= numpy.diff(rows[:, 0]) <= 0
     rows = rows[:numpy.argmax(bad)] if bad.any() else rows
