@@ -92,7 +92,7 @@ When the rail passes the shorting trip, the shorting comparator raises ``hold``,
 Characteristics
 ---------------
 
-The transistor figures come from ``signoff run`` of ``signoff/adsr.toml`` and ``signoff/active_diode.toml`` in a clean clone with an empty HOME (``.ci/run``), the run of the README's table of results. Typical is tt at 27 C; the corners are tt, ss at -40 C and at 85 C with high passives, and ff at 85 C with low passives, at 2.5 and 3.6 V where the row names the rail.
+The transistor figures come from ``signoff run`` of ``signoff/adsr.toml`` and ``signoff/active_diode.toml`` in a clean clone with an empty HOME (``.ci/run``), the run of the README's table of results, which also ran the model bench at each corner. Typical is tt at 27 C; the corners are tt, ss at -40 C and at 85 C with high passives, and ff at 85 C with low passives, at 2.5 and 3.6 V where the row names the rail.
 
 .. list-table::
    :header-rows: 1

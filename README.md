@@ -50,7 +50,7 @@ The macro's pins are those of `kanuka_rectifier`:
 
 ## Results
 
-Each row below names its source. The core (`kanuka_active_diode`) is simulated from its extracted layout, capacitance only, in every bench that uses it, so every whole-circuit row and both core configurations judge the extracted core; the other blocks are schematics with junction areas. Only model_agreement comes from the model, set against the extracted core; its figures are from the runs named in its row. A limit is the specification's. The figures come from `signoff run` of both configurations in a clean clone with an empty HOME (`.ci/run`) of the commit before the one that wrote this table, which changed only documents, the pending list and the crossings' cases; signoff's own table words every row "met on the schematic" even where the core is extracted.
+Each row below names its source. The core (`kanuka_active_diode`) is simulated from its extracted layout, capacitance only, in every bench that uses it, so every whole-circuit row and both core configurations judge the extracted core; the other blocks are schematics with junction areas. Only model_agreement comes from the model, set against the extracted core. A limit is the specification's. The figures come from `signoff run` of both configurations in a clean clone with an empty HOME (`.ci/run`) of the commit before the one that wrote this paragraph, which changed only documents and the pending list; both configurations gave SIGNOFF PASS, and the open items of the project's own stand in `signoff/pending`. signoff's own table words every row "met on the schematic" even where the core is extracted.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
@@ -71,9 +71,9 @@ Each row below names its source. The core (`kanuka_active_diode`) is simulated f
 | bias_startup | at most 10 us | 3.16 us (1.76 to 3.16 us) | ss_cold | schematic | met |
 | quiescent | at most 250 uA | 243.4 uA | tt, 3.3 V, an ac node at 0.425 of the rail | extracted core | met |
 | efficiency_stretch | at least 82% | 92.3% | tt, 3.3 V | extracted core | met (stretch) |
-| model_agreement | at most 3 points | 0.07 points (0.02 to 0.07) | ss_hot, 2.5 V | model against the extracted core, `signoff sim signoff/adsr.toml model` at each corner | met |
+| model_agreement | at most 3 points | 0.07 points (0.02 to 0.07) | ss_hot, 2.5 V | model against the extracted core | met |
 
-DRC finds no error in Magic or KLayout, netgen matches the layout to the schematic, and the core covers 15,448 um2. The planted faults are caught: an opened latch bar in the layout fails LVS, a third Moff unit in the latch fails turn_off_nominal, and comparator reference resistors drawn 100 um long instead of 122 um fail quiescent (planted after that run; on a patched copy the quiescent bench gave 285.3 uA at tt).
+DRC finds no error in Magic or KLayout, netgen matches the layout to the schematic, and the core covers 15,448 um2. The planted faults are caught: an opened latch bar in the layout fails LVS, a third Moff unit in the latch fails turn_off_nominal, and comparator reference resistors drawn 100 um long instead of 122 um fail quiescent (on a patched copy the quiescent bench gave 285.3 uA at tt).
 
 The extraction adds 3.9 to 5.7 ns to the delay. The schematic figures are from `signoff sim signoff/active_diode.toml delay --schematic` on this circuit, whose schematic has no wire loads; the extracted ones are from the clean-clone run.
 
@@ -183,17 +183,17 @@ CI (`.ci/run`) installs what it uses and runs `make test`.
 
 ## Run time
 
-Each bench runs one ngspice thread a run, and every run uses KLU as its sparse solver, which gave the same figures to their printed digits and about 20% less time. The extracted core makes the whole circuit about twice as slow to simulate as its schematic did. signoff starts the rows in the order of the limits file, so the four startup runs start only after the efficiency, drive and turn-off runs, and they set the end of CI. The last clean-clone run took 64.6 minutes on 8 cores, over the 30 minutes that CI aims at and within the 120 minutes that it is given; other simulations shared the machine for most of it, so the wall times below, read from that run's folders, are longer than on an idle machine (the clean-clone run before it, with a 310 us startup, took about 45 minutes).
+Each bench runs one ngspice thread a run, and every run uses KLU as its sparse solver, which gave the same figures to their printed digits and about 20% less time. The extracted core makes the whole circuit about twice as slow to simulate as its schematic did. signoff starts the rows in the order of the limits file, so the four startup runs start only after the efficiency, drive and turn-off runs, and they set the end of CI. The clean-clone run took 52.9 minutes on 8 cores, over the 30 minutes that CI aims at and within the 120 minutes that it is given; the wall times below are read from that run's folders.
 
 | Bench | Simulated | Wall time per run | Runs |
 |---|---|---|---|
-| startup | 360 us | 21 to 28 min | 4 |
-| drive | 220 and 290 us at once | 42 min (tt only) | 1 |
-| overvoltage | 200 us | 13 to 14 min | 4 |
-| efficiency | 40 us | about 5 min | 9 |
-| model | the blocks, then 40 us of the model and of the transistors | 6 to 9 min | 4 |
-| turnoff | one core | 54 to 80 s a sample (ss_cold) | 101 |
+| startup | 360 us | 19 to 24 min | 4 |
+| drive | 220 and 290 us at once | 29 min (tt only) | 1 |
+| overvoltage | 200 us | 11 to 12 min | 4 |
+| efficiency | 40 us | about 3.3 min | 9 |
+| model | the blocks, then 40 us of the model and of the transistors | 6.7 to 8.0 min | 4 |
+| turnoff | one core | about 48 s a sample (ss_cold) | 101 |
 | delay | one core | about 3 min | 8 |
-| quiescent | 162 us | 8.6 min (tt only) | 1 |
+| quiescent | 162 us | 7.1 min (tt only) | 1 |
 | shorting | one block | seconds a sample (tt) | 30 |
 | bias | one block | seconds | 4 |
