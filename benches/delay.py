@@ -11,12 +11,13 @@ TEMPLATE = ROOT / "benches/delay.sp"
 SLOPES = ROOT / "tests/cases/drop_slopes.spice"
 
 
-def placed(template, header, netlist, parameters):
-    """A bench template for one run: its title, the kit and the netlist, then the parameters, then the bench,
+def placed(template, header, netlist, parameters=None):
+    """A bench template for one run: its title, the kit and the netlist, then any parameters, then the bench,
     with its own includes made absolute."""
     title, _, body = template.partition("\n")
     body = body.replace(".include cells/", f".include {ROOT}/cells/").replace(".include tests/", f".include {ROOT}/tests/")
-    return f"{title}\n.include {header}\n.include {netlist}\n.param {parameters}\n{body}"
+    line = f".param {parameters}\n" if parameters else ""
+    return f"{title}\n.include {header}\n.include {netlist}\n{line}{body}"
 
 
 def deck(template, header, netlist, measured):

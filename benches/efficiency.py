@@ -49,12 +49,13 @@ def drain_vector(side, finger):
     return f"@m.xdut.xbridge.xmp{side}{finger}.msky130_fd_pr__pfet_g5v0d10v5[id]"
 
 
-def deck(corner, supply, amplitude, header, netlist, data, stop=STOP_US, dut=TRANSISTORS, probes=None, drains=None):
+def deck(corner, supply, amplitude, header, netlist, data, stop=STOP_US, dut=TRANSISTORS, probes=None, drains=None,
+         current=LOAD_CURRENT):
     """The efficiency deck; a model passes its own instance, its gate and ready vectors and its drain currents."""
     if drains is None:
         drains = [drain_vector(side, finger) for side in "12" for finger in FINGERS]
     return DECK.format(corner=corner, supply=supply, header=header, netlist=netlist, root=ROOT, amplitude=amplitude,
-                       peak=supply + 0.1, current=LOAD_CURRENT, stop=stop, dut=dut, probes=" ".join(probes or PROBES),
+                       peak=supply + 0.1, current=current, stop=stop, dut=dut, probes=" ".join(probes or PROBES),
                        drains=" ".join(drains), data=data)
 
 

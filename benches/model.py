@@ -320,8 +320,7 @@ def gate(folder, corner, header, netlist, supply):
 
 def shorting(folder, corner, header, netlist):
     template = (ROOT / "benches/shorting.sp").read_text()
-    title, _, body = template.partition("\n")
-    printed = run(folder, "shorting", f"{title}\n.include {header}\n.include {netlist}\n{body}")
+    printed = run(folder, "shorting", delay.placed(template, header, netlist))
     trip, release = figure(printed, "trip_v"), figure(printed, "release_v")
     if not trip > release > 0:
         raise ExtractError(f"shorting trips at {trip} V and releases at {release} V")
@@ -334,13 +333,13 @@ def instance(parameters, supply, reference):
     return " ".join(f"{name}={value:.6g}" for name, value in values.items())
 
 
-def model_measure(data, supply):
+def model_measure(data, supply, current=efficiency.LOAD_CURRENT):
     """Efficiency figures of the model's run; its ready state runs from 0 to 1 and scales to the rail."""
     raw = cycles.read_table(data, efficiency.PICKUP + MODEL_PROBES + MODEL_DRAINS)
     table = efficiency.pickup_table(raw)
     table.update(gate1=raw["v(ndut#gate1)"], gate2=raw["v(ndut#gate2)"], ready=raw["v(ndut#ready)"] * table["vout"],
                  drain1=raw["@ndut[mp1_current]"], drain2=raw["@ndut[mp2_current]"])
-    return cycles.efficiency(table, supply / efficiency.LOAD_CURRENT, efficiency.CAPACITANCE, supply)
+    return cycles.efficiency(table, supply / current, efficiency.CAPACITANCE, supply)
 
 
 def efficiencies(folder, corner, supply, header, netlist, parameters, reference):

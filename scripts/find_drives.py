@@ -30,6 +30,13 @@ def rail_slope(folder, corner, supply, amplitude, header, netlist, settings):
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, env=environment)
     if done.returncode != 0 or not data.exists():
         raise cycles.MeasureError(f"ngspice failed on {deck}")
+    slope = drift_per_cycle(data)
+    data.unlink()
+    return slope
+
+
+def drift_per_cycle(data):
+    """Rail drift in volts a cycle of a run's data file, fitted over the cycles after the tank has settled."""
     table = cycles.read_table(data, ["v(ac1)", "v(ac2)", "v(vout)"])
     time, rail = table["time"], table["v(vout)"]
     edges = cycles.cycle_edges(time, table["v(ac1)"] - table["v(ac2)"])
@@ -37,9 +44,7 @@ def rail_slope(folder, corner, supply, amplitude, header, netlist, settings):
     if len(means) < FIRST_CYCLE + 4:
         raise cycles.MeasureError(f"only {len(means)} cycles in {data}")
     later = means[FIRST_CYCLE:]
-    slope = numpy.polyfit(numpy.arange(len(later)), later, 1)[0]
-    data.unlink()
-    return float(slope)
+    return float(numpy.polyfit(numpy.arange(len(later)), later, 1)[0])
 
 
 def first_guess(supply):

@@ -31,7 +31,6 @@ COUPLING_LOAD = 10e-3
 COUPLING_POINTS = 8
 PRECHARGE = 2.5
 SEARCH_STOP_US = 20
-FIRST_CYCLE = 6
 TOLERANCE_V = 0.2e-3
 STEP_FRACTION = 0.25
 TRIES = 8
@@ -96,10 +95,8 @@ def load_line(text, supply, current):
 def model_deck(run, supply, current, amplitude, data, stop, sink=False):
     dut = model.MODEL.format(parameters=model.instance(run["parameters"], run["supply"], run["reference"]))
     probes = model.MODEL_PROBES + [SHORT_PROBE]
-    text = efficiency.DECK.format(corner=run["corner"], supply=supply, header=run["folder"] / "header.spice",
-                                  netlist=run["folder"] / "cells.spice", root=ROOT, amplitude=amplitude,
-                                  peak=supply + 0.1, current=current, stop=stop, dut=dut, probes=" ".join(probes),
-                                  drains=" ".join(model.MODEL_DRAINS), data=data)
+    text = efficiency.deck(run["corner"], supply, amplitude, run["folder"] / "header.spice", run["folder"] / "cells.spice",
+                           data, stop=stop, dut=dut, probes=probes, drains=model.MODEL_DRAINS, current=current)
     if sink:
         # a sink that fades below 0.1 V and is off below vss; without the clamp its exponential runs away
         text = text.replace(load_line(text, supply, current),
@@ -131,14 +128,10 @@ def rail_drift(run, folder, supply, current, amplitude):
     failed = simulate(run, folder, name, model_deck(run, supply, current, amplitude, data, SEARCH_STOP_US))
     if failed:
         raise cycles.MeasureError(f"ngspice failed at {amplitude:.5f} V: {failed}")
-    table = cycles.read_table(data, ["v(ac1)", "v(ac2)", "v(vout)"])
-    data.unlink()
-    edges = cycles.cycle_edges(table["time"], table["v(ac1)"] - table["v(ac2)"])
-    means = cycles.cycle_means(table["time"], table["v(vout)"], edges)
-    if len(means) < FIRST_CYCLE + 4:
-        raise cycles.MeasureError(f"only {len(means)} cycles at {amplitude:.5f} V")
-    later = means[FIRST_CYCLE:]
-    return float(numpy.polyfit(numpy.arange(len(later)), later, 1)[0])
+    try:
+        return find_drives.drift_per_cycle(data)
+    finally:
+        data.unlink(missing_ok=True)
 
 
 def first_guess(supply, current):
@@ -166,14 +159,6 @@ def search(drift, first, tries=TRIES, tolerance=TOLERANCE_V, step=STEP_FRACTION)
         points.append((guess, drift(guess)))
 
 
-def measure_load(data, supply, current):
-    raw = cycles.read_table(data, efficiency.PICKUP + model.MODEL_PROBES + model.MODEL_DRAINS)
-    table = efficiency.pickup_table(raw)
-    table.update(gate1=raw["v(ndut#gate1)"], gate2=raw["v(ndut#gate2)"], ready=raw["v(ndut#ready)"] * table["vout"],
-                 drain1=raw["@ndut[mp1_current]"], drain2=raw["@ndut[mp2_current]"])
-    return cycles.efficiency(table, supply / current, efficiency.CAPACITANCE, supply)
-
-
 def load_point(task):
     """One rail and load: the drive that holds the rail, then the efficiency deck at it."""
     run, supply, load_ma, base = task
@@ -192,7 +177,7 @@ def load_point(task):
     if failed:
         return row | {"status": f"failed: {failed}"}
     try:
-        figures = measure_load(data, supply, current)
+        figures = model.model_measure(data, supply, current)
     except cycles.MeasureError as error:
         return row | {"status": f"failed: {error}"}
     finally:
