@@ -11,7 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 INDUCTANCE = 4.7e-6
 CAPACITANCE = 220e-9
 LOAD_CURRENT = 10e-3
-STOP_US = 40
+# the window opens once the rail drifts less than 1 mV a cycle, in the first few cycles of a precharged
+# run, and lasts ten cycles; a window that does not fit in the run makes the measure fail
+STOP_US = 20
 
 DECK = """efficiency at {corner}, {supply} V
 .include {header}

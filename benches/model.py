@@ -111,7 +111,9 @@ rreference reference vref 10k
 .csparam t1={{t1}} t2={{t2}} t3={{t3}} settle={{settle}}
 .control
 save v(vout) v(ready) i(vcontroller)
-tran 1n $&t3 0 1n
+* static states, so the step may grow to 10 ns between the edges; the currents agree with 1 ns steps
+* to five digits at tt
+tran 1n $&t3 0 10n
 let from = t1 - settle
 meas tran idle_a avg i(vcontroller) from=from to=t1
 let from = t2 - settle

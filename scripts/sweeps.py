@@ -31,6 +31,7 @@ COUPLING_LOAD = 10e-3
 COUPLING_POINTS = 8
 PRECHARGE = 2.5
 SEARCH_STOP_US = 20
+LOAD_STOP_US = 40
 TOLERANCE_V = 0.2e-3
 STEP_FRACTION = 0.25
 TRIES = 8
@@ -173,7 +174,7 @@ def load_point(task):
         return row | {"status": f"no drive: {error}"}
     row |= {"drive_v": drive, "tries": len(points), "drift_mv": 1e3 * points[-1][1]}
     data = folder / "efficiency.txt"
-    failed = simulate(run, folder, "efficiency", model_deck(run, supply, current, drive, data, efficiency.STOP_US))
+    failed = simulate(run, folder, "efficiency", model_deck(run, supply, current, drive, data, LOAD_STOP_US))
     if failed:
         return row | {"status": f"failed: {failed}"}
     try:
