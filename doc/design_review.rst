@@ -105,7 +105,7 @@ The plan was reviewed before design work by reading the specification and the pl
    * - F5
      - The overvoltage bench takes the rail's peak up to the first release of shorting only.
      - serious
-     - The run lasts 200 us; the peak is the maximum over the whole run, which must hold the fifth release of shorting, or the measure fails and the run gives no value.
+     - The run ends at the fifth release of shorting, and the peak is the maximum over the whole run; a run that reaches 300 us without the fifth release gives no value.
      - Row overvoltage, schematic: 3.771 V at tt and 3.778 V at ss_cold, in runs of 170 us whose fifth release fell at 163.6 and 159.8 us, after which the run became 200 us long. Runs of 200 us gave 3.784 V at ff_hot, against 3.774 V up to its first release, and 3.757 V at ss_hot, with the fifth release at 163.8 and 158.3 us. All four with the drives of the new search.
    * - F6
      - The test of stored energy in the efficiency measurement asks only for more than 25 mW, so it passes with the capacitor's term deleted or doubled; ``efficiency.measure`` and ``find_drives.rail_slope`` have no test with a known answer.
