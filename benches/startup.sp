@@ -17,7 +17,10 @@ rreference reference vref 10k
 .control
 save v(vout) v(xdut.ready) i(vsubstrate)
 * a step limit of 4 ns gave the same t90 as 1 ns at tt and a settled rail 1.8 mV lower, in three
-* quarters of the time
+* quarters of the time; 8 ns moved t90 by 0.5 us and the rail by 8 mV
+* bypassing devices whose terminals have not moved took 12% off at tt, with t90 within 0.01 us and
+* the settled rail within 0.1 mV
+option bypass=1
 tran 1n 360u 0 4n
 
 * waveforms for the plots
