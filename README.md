@@ -84,6 +84,15 @@ The extraction adds 3.9 to 5.7 ns to the delay. The schematic figures are from `
 | ss_hot | 9.47 ns | 13.93 ns | 9.20 ns | 13.66 ns |
 | ff_hot | 8.48 ns | 12.41 ns | 8.28 ns | 12.69 ns |
 
+signoff extracts the core once, in Magic's typical wiring style, and uses that netlist at every corner, so a corner's `cap = "high"` reaches only the kit's capacitor devices. The bench `wiring` of `signoff/active_diode.toml` extracts the same layout with Magic in the style of each corner's cap setting (`ngspice(hrhc)` at ss_cold and ss_hot, `ngspice(lrlc)` at ff_hot, the typical style at tt) and runs the delay deck on that netlist for the project's row delay_wiring_corner, at most 15 ns against a target of 14 ns. At ss_cold and 2.5 V it also runs the turnoff deck once without mismatch on it. The high style adds 15.8% of wiring capacitance and the low style takes 7.0% away. The figures below are from `signoff sim signoff/active_diode.toml wiring` at each corner on this circuit; at tt they equal the `delay` bench's. The row is missed at ss_cold and 3.6 V and at ss_hot and 2.5 V and stands in `signoff/pending`, and the turnoff run gives 29.08 ns of margin, against 30.22 ns with the typical style.
+
+| Corner | Style | 2.5 V | 3.6 V |
+|---|---|---|---|
+| tt | typical | 12.57 ns | 12.89 ns |
+| ss_cold | high | 14.04 ns | 15.95 ns |
+| ss_hot | high | 15.10 ns | 14.81 ns |
+| ff_hot | low | 11.92 ns | 12.19 ns |
+
 On the schematic the comparator takes 6.94 to 8.20 ns of the turn-off, the lock-out and buffers 0.43 to 0.84 ns, and the output stage 0.38 to 0.69 ns. Von runs from 82.5 to 153.9 mV on the extracted core. The efficiency bench prints the current left in the PMOS at turn-off, the turn-off margin against the coil current's zero and the drop's slopes into each crossing; the current left is 6.8 mA at ss_cold and 2.5 V, 28.0 mA at ff_hot and 2.5 V and 44.6 mA at ff_hot and 3.6 V, and the margin is 29.4 ns at ss_cold and 2.5 V, the least over the eight points. In the startup bench `ready` rises at 96 to 143 us on a rail of 2.14 to 2.25 V, and the rail settles at 2.447 to 2.496 V.
 
 ## Model
@@ -156,7 +165,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | Command | What it does |
 |---|---|
 | `make` | builds the sizing tables into `build/tables` (gm/ID, inverter delay, power-device on-resistance and gate charge at each corner), the core's GDS into `build/gds` and the model into `build/model/rectifier.osdi` |
-| `make test` | `make`, the project's unit tests, the pending list, then `signoff run` on each configuration in `signoff/` |
+| `make test` | `make`, the project's unit tests, the pending list, then `signoff run` on each configuration in `signoff/`, all of them at once (Run time) |
 | `make drives` | searches the pickup drive for each corner and output point on the whole circuit with the extracted core, and rewrites `tests/cases/drives.spice` and the drop slopes of `tests/cases/drop_slopes.spice` (about 12 minutes on 8 cores with the schematic core; about twice that extracted, not timed) |
 | `make crossings` | runs each block's shortest bench and the efficiency bench at the crossings outside CI (`crossings/crossings.toml`) with the core extracted, and writes their table to `build/crossings` (53 minutes with `JOBS=4`) |
 | `make sweeps` | takes the model's parameters at tt, ss_cold and ff_hot from the model bench and sweeps the model's efficiency over load and drive, writing `doc/sweep_load.csv`, `doc/sweep_coupling.csv` and their plots (11.5 minutes with `JOBS=4`) |
@@ -172,7 +181,7 @@ CI (`.ci/run`) installs what it uses and runs `make test`.
 | `cells/` | one block a file, hand-written SPICE subcircuits |
 | `model/` | the Verilog-A model of the rectifier |
 | `layout/` | the gdstk script of the core and the script of its picture, `doc/kanuka_active_diode_layout.png` |
-| `benches/` | plain ngspice decks, one a bench; `efficiency.py` runs the efficiency deck for a corner's drive and `cycles.py` measures it cycle by cycle; `delay.py` runs the delay deck at its corner's drop slopes; `drive.py` runs the drive deck at the weak and strong points at once, each its own ngspice run; `model.py` extracts the model's parameters at its corner and runs the efficiency deck on the model and on the transistors |
+| `benches/` | plain ngspice decks, one a bench; `efficiency.py` runs the efficiency deck for a corner's drive and `cycles.py` measures it cycle by cycle; `delay.py` runs the delay deck at its corner's drop slopes; `drive.py` runs the drive deck at the weak and strong points at once, each its own ngspice run; `model.py` extracts the model's parameters at its corner and runs the efficiency deck on the model and on the transistors; `wiring.py` extracts the core with Magic in the wiring style of its corner and runs the delay deck on it |
 | `tests/cases/` | the pickup, the drain PNPs, the output load, the drives, the drop slopes and the turn-off slope, each with the run that made it |
 | `tests/faults/` | the planted faults, as patches |
 | `sizing/` | the scripts of the sizing tables and small generated summaries |
@@ -183,17 +192,26 @@ CI (`.ci/run`) installs what it uses and runs `make test`.
 
 ## Run time
 
-Each bench runs one ngspice thread a run, and every run uses KLU as its sparse solver, which gave the same figures to their printed digits and about 20% less time. The extracted core makes the whole circuit about twice as slow to simulate as its schematic did. signoff starts the rows in the order of the limits file, so the four startup runs start only after the efficiency, drive and turn-off runs, and they set the end of CI. The clean-clone run took 52.9 minutes on 8 cores, over the 30 minutes that CI aims at and within the 120 minutes that it is given; the wall times below are read from that run's folders.
+Each bench runs one ngspice thread a run, and every run uses KLU as its sparse solver, which gave the same figures to their printed digits and about 20% less time. The extracted core makes the whole circuit about twice as slow to simulate as its schematic did. signoff starts the rows in the order of the locked limits file, so the whole circuit's four startup runs start only after the efficiency, drive, turn-off and overvoltage runs. `make test` therefore runs both configurations at once: `signoff/adsr.toml` with three quarters of the cores (at least two) and `signoff/active_diode.toml` beside it on the rest (at least one), whose log it prints after the whole circuit's. `.ci/run` passes the machine's core count and prints its own wall time and the CPU time of every process that it ran.
 
-| Bench | Simulated | Wall time per run | Runs |
-|---|---|---|---|
-| startup | 360 us | 19 to 24 min | 4 |
-| drive | 220 and 290 us at once | 29 min (tt only) | 1 |
-| overvoltage | 200 us | 11 to 12 min | 4 |
-| efficiency | 40 us | about 3.3 min | 9 |
-| model | the blocks, then 40 us of the model and of the transistors | 6.7 to 8.0 min | 4 |
-| turnoff | one core | about 48 s a sample (ss_cold) | 101 |
-| delay | one core | about 3 min | 8 |
-| quiescent | 162 us | 7.1 min (tt only) | 1 |
-| shorting | one block | seconds a sample (tt) | 30 |
-| bias | one block | seconds | 4 |
+The table gives each bench's time from the timed runs named in it, each a `signoff sim` of this circuit with the extracted core, and the runs that one CI run makes. The machine ran 6 to 10 simulations at once during these runs, which lengthens each by up to a third against an idle machine: the startup run at tt took 915 s of CPU alone and 1210 s beside nine others.
+
+| Bench | Timed run | Simulated | Wall per run | CPU per run | Runs | CPU in CI |
+|---|---|---|---|---|---|---|
+| startup | `startup --corner tt` | 360 us | 15.0 min | 900 s | 4 | 60 min |
+| drive | `drive --corner tt` | 220 and 290 us at once | 21.9 min | 2199 s | 1 | 37 min |
+| overvoltage | `overvoltage --corner tt,ss_cold` | to the fifth release of shorting, 159 to 169 us | 8.4 min | 502 s | 4 | 33 min |
+| efficiency | `efficiency --corner tt,ss_cold,ss_hot,ff_hot --at vdd=2.5,3.3,3.6` | 20 us | 1.9 min | 108 s | 9 | 16 min |
+| model | `model --corner tt` | the blocks, then 20 us of the model and of the transistors | 4.4 min | 252 s | 4 | 17 min |
+| turnoff | `turnoff --corner ss_cold --samples 8` | one core | 5.8 s | 5.7 s | 101 | 10 min |
+| delay | `delay --corner ss_cold --at vdd=3.6` (core) | one core | 2.1 min | 129 s | 8 | 17 min |
+| wiring | `wiring --corner ss_cold,tt,ss_hot,ff_hot --at vdd=2.5,3.6` (core) | Magic, then one core | 1.7 min | 106 s | 8 | 14 min |
+| quiescent | `quiescent --corner tt` | 162 us | 0.8 min | 46 s | 2 (one for a fault) | 1.5 min |
+| shorting | `shorting --corner tt --samples 30` | one block | 4.5 s | 3.9 s | 31 | 2 min |
+| bias | `bias --corner tt` | one block | 7 s | 5 s | 4 | 0.3 min |
+| DRC, LVS and extraction | `signoff run signoff/active_diode.toml --only drc,lvs,pex` | | 7 s | 9 s | 2 (one for a fault) | 0.3 min |
+| sizing tables | `python3 sizing/tables.py --jobs 3` | | 3.1 min | 459 s | 1 | 8 min |
+
+The runs add up to about 216 CPU-minutes. The whole circuit's runs take most of it, and their steps are set by the switching edges rather than by a step limit (failure note Step limits and solver options on the whole circuit in doc). The delay deck holds every step to 0.5 ns over its whole run of about 50 us, which is most of the delay, wiring and model benches' time; in a scratch copy at ss_cold and 3.6 V a 5 ns limit with a truncation tolerance of 0.5 took 15 s instead of about 110 s and gave 14.53 ns against 14.67 ns, where 0.25 ns steps gave 14.86 ns.
+
+With these times a list schedule of both configurations' runs in signoff's order, on 8 cores with 6 and 2 of them, ends after about 28 minutes on an idle machine and 31 to 36 minutes with the slowing above, plus about 1.5 minutes for `make` and the unit tests. The clean-clone figures are not measured yet.
