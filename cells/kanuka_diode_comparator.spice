@@ -70,22 +70,29 @@ xmoffb1 latchb latcha vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=
 xmoffb2 latchb latcha vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * level shifter
-* the latch high level is only a vgs, so the pmos are long; 1 um balances the turn-on's pull-up
-* against the turn-off's pull-down at ss_hot
+* the latch high level is only a vgs, so each keeper's current is held to a mirror of the reference
+* through a pmos on ibias; the pull-down then beats a current that tracks the latch's own and not the
+* rail, and no keeper conducts at rest
 xmshiftna shifta latcha vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmshiftnb shiftb latchb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmshiftpa shifta shiftb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmshiftpb shiftb shifta vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmshiftpa shifta shiftb keepa vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmshiftpb shiftb shifta keepb vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak on side a, which only restores shifta after a turn-off, so the turn-on's pull-down is fast
+xmlimita keepa ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* side b raises shiftb at each turn-on; 8/1 keeps that rise as at 2.5 V before, and the turn-off's fight
+* no longer grows with the rail
+xmlimitb keepb ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * asleep reads as off
 * so a comparator that wakes never starts a pulse while its latch settles
 xmshiftreset shiftb asleep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output buffer
-* shiftb falls first at turn-off, so the output follows it
+* shiftb falls first at turn-off, so the output follows it; the second stage drives the lock-out and the
+* driver's release of the pull-down
 xmbufn1 outb shiftb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbufp1 outb shiftb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbufn2 out outb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbufp2 out outb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbufn2 out outb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbufp2 out outb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends
