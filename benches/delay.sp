@@ -38,10 +38,10 @@ vother otherin 0 pwl(0 0 2u {vdd} {tstart} {vdd} {t1} 0 {t3} 0 {t4} {vdd}
 + {t5} {vdd} {t6} 0 {t9} 0 {t10} {vdd})
 rother otherin other 10
 
-.csparam vhalf={vdd/2} tready={tstart} tfast={t5} tend={t10}
+.csparam vhalf={vdd/2} tready={tstart} tfast={t5} tmid={t8} tend={t10}
 
 .control
-save v(rail) v(sense) v(gate) v(ready) v(xdut.decision) v(xdut.xdriver.pg)
+save v(rail) v(sense) v(gate) v(ready) v(xdut.decision) v(xdut.pull_up) {crowbar_vectors}
 tran 0.5n $&tend uic
 let vd = v(sense) - v(rail)
 
@@ -68,13 +68,16 @@ print delay_on_ns delay_off_ns delay_ns
 
 * stages of the turn-off delay: the comparator to its output, the lock-out and buffers to the
 * output pmos's gate, and the output stage to 50% of the power gate
-* only nets labelled in the top cell can be probed in an extracted core, so these may be missing
+* decision and pull_up are nets of the core's top cell, so the extraction keeps their names
 meas tran decisionoff when v(xdut.decision)=vhalf cross=1 td=crossoff
-meas tran pulloff when v(xdut.xdriver.pg)=vhalf cross=1 td=decisionoff
+meas tran pulloff when v(xdut.pull_up)=vhalf cross=1 td=decisionoff
 let comparator_ns = 1e9*(decisionoff - crossoff)
 let buffer_ns = 1e9*(pulloff - decisionoff)
 let driver_ns = 1e9*(gateoff - pulloff)
 print comparator_ns buffer_ns driver_ns
+
+* crowbar charge of each edge
+{crowbar_measures}
 .endc
 
 .end

@@ -121,8 +121,10 @@ def test_slope_line_reads_back(tmp_path):
 
 
 def test_delay_deck_takes_the_slopes_and_the_kit():
-    template = "delay title\n.include cells/kanuka_bias.spice\n.param fall={turnoff_fall}\n.end\n"
-    text = delay.deck(template, "/run/header.spice", "/run/cells.spice", {"turnoff_fall": 0.86e6, "turnon_rise": 13.5e6})
+    template = "delay title\n.include cells/kanuka_bias.spice\n.param fall={turnoff_fall}\nsave {crowbar_vectors}\n{crowbar_measures}\n.end\n"
+    devices = {"pull_up": ["@m.xdut.x1.mp[id]"], "pull_down": ["@m.xdut.x2.mn[id]"]}
+    text = delay.deck(template, "/run/header.spice", "/run/cells.spice", {"turnoff_fall": 0.86e6, "turnon_rise": 13.5e6},
+                      devices)
     lines = text.split("\n")
     assert lines[0] == "delay title"
     assert lines[1] == ".include /run/header.spice" and lines[2] == ".include /run/cells.spice"
@@ -133,6 +135,7 @@ def test_delay_deck_takes_the_slopes_and_the_kit():
 def test_delay_deck_template_uses_the_slopes():
     text = delay.TEMPLATE.read_text()
     assert "rise={turnon_rise}" in text and "fall={turnoff_fall}" in text
+    assert "{crowbar_vectors}" in text and "{crowbar_measures}" in text
     assert "4.7u" not in text
 
 
