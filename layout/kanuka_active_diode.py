@@ -5,78 +5,34 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "kanuka_active_diode"
+PORTS = "sense other vout vdd vss ibias ready hold gate".split()
 
 LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "poly_resistor": (66, 13),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
-    "met2": (69, 20), "met2_label": (69, 5), "met2_pin": (69, 16), "via2": (69, 44), "met3": (70, 20), "met3_label": (70, 5), "met3_pin": (70, 16),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "met3_label": (70, 5), "met3_pin": (70, 16),
     "nplus": (93, 44), "pplus": (94, 20), "npc": (95, 20), "rpm": (86, 20), "thick_oxide": (75, 20),
     "tip_implant": (125, 20),
 }
 
-# every length is in nanometres, on the 5 nm grid
-SD = 340  # the kit allows 290; 340 lets a gate stub pass a drain stub at l = 0.5 um
-GAP = 600
-RING = 340
-TRACK = 260
-TRACK_SPACE = 200
-WIDE = {"vdd": 1000, "vss": 1000, "gate": 1000}
-# the latch's and level shifter's node charge sets the turn-off delay
-QUIET = {"comparator.shifta": 400, "comparator.shiftb": 400,
-         "comparator.fold1": 400, "comparator.fold2": 400, "comparator.tail": 400, "decision": 300, "driver.ng": 300, "driver.pg": 300}
-# tall single fingers, folded
-FOLDED = {"comparator.mtail": 5, "comparator.mtailon": 4, "comparator.mcas1": 2, "comparator.mcas2": 2}
-RISER = 340
-RISER_PITCH = 800
-SUPPLY_RISER = 2000
+# lengths in nanometres on the 5 nm grid
+STRIP = 340  # source or drain strip between gates: a 170 licon and 85 to each gate
+GAP = 600  # between diffusions of different devices
+DUMMY_GAP = 400  # an island dummy stands this close to its array, so its gate keeps nearly the array's pitch
+HEAD = (240, 610)  # gate contact band beyond the diffusion's channel side
+END = 200  # poly past the diffusion on the far side
+SUPPLY_GAP = 1100  # tallest diffusion to the tap on the supply side, room for dummy gate contacts
+CHANNEL_GAP = 500  # gate contacts to the tap on the channel side
+TAP = 340
+TRACK = 260  # met1 tracks in the channels
+PITCH = 460  # tracks: 260 wide, 200 apart
+RISER = 400  # met3 between channels
+BUS = 3000  # met3 supply buses at the cell's sides
+SPACING = {"li": 170, "met1": 140, "met2": 140, "met3": 300}
 
-# netlist
-
-def read_cells(folder):
-    cells, current = {}, None
-    lines = []
-    for path in sorted(Path(folder).glob("kanuka_*.spice")):
-        for line in path.read_text().splitlines():
-            line = line.split("*")[0].strip() if not line.startswith("*") else ""
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            elif line:
-                lines.append(line)
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            current = cells[words[1]] = {"ports": words[2:], "devices": {}}
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None and words[0][0].lower() == "x":
-            nets = [word for word in words[1:] if "=" not in word]
-            sizes = dict(word.split("=") for word in words[1:] if "=" in word)
-            current["devices"][words[0][1:]] = {"nets": nets[:-1], "model": nets[-1], **{k: float(v) for k, v in sizes.items()}}
-    return cells
-
-
-class Design:
-    def __init__(self, folder):
-        self.cells = read_cells(folder)
-        top = self.cells[TOP]
-        self.ports = top["ports"]
-        self.blocks = {}
-        for name, instance in top["devices"].items():
-            cell = self.cells[instance["model"]]
-            self.blocks[name] = dict(zip(cell["ports"], instance["nets"])), cell
-        self.placed = set()
-
-    def net(self, block, local):
-        ports, _ = self.blocks[block]
-        return ports.get(local, f"{block}.{local}")
-
-    def device(self, block, name):
-        found = self.blocks[block][1]["devices"][name]
-        return {**found, "nets": [self.net(block, net) for net in found["nets"]]}
-
-    def unplaced(self):
-        return sorted(f"{block}.{name}" for block, (_, cell) in self.blocks.items()
-                      for name in cell["devices"] if (block, name) not in self.placed)
+CELL = gdstk.Cell(TOP)
+SHAPES = {layer: [] for layer in SPACING}
+DUMMIES = []
 
 
 def require(condition, message):
@@ -84,610 +40,836 @@ def require(condition, message):
         raise SystemExit(f"kanuka_active_diode.py: {message}")
 
 
-# drawing
-
-def box(cell, layer, x0, y0, x1, y1):
+def box(layer, x0, y0, x1, y1, net=None):
+    x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
     require(x0 < x1 and y0 < y1 and all(v % 5 == 0 for v in (x0, y0, x1, y1)), f"{layer} box {x0} {y0} {x1} {y1} is off the grid")
     number, datatype = LAYER[layer]
-    cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=number, datatype=datatype))
+    CELL.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=number, datatype=datatype))
+    if layer in SHAPES:
+        require(net is not None, f"{layer} box {x0} {y0} {x1} {y1} has no net")
+        SHAPES[layer].append((x0, y0, x1, y1, net))
 
 
 def spread(low, high, size, space):
+    """starts of as many cuts as fit between low and high, centred"""
     require(high - low >= size, f"no room for a cut between {low} and {high}")
     count = (high - low - size) // (size + space) + 1
     start = low + (high - low - count * size - (count - 1) * space) // 10 * 5
     return [start + i * (size + space) for i in range(count)]
 
 
-def cuts(cell, layer, x0, y0, x1, y1, size, space):
-    xs, ys = spread(x0, x1, size, space), spread(y0, y1, size, space)
-    for x in xs:
-        for y in ys:
-            box(cell, layer, x, y, x + size, y + size)
-    return xs, ys
+def cuts(layer, x0, y0, x1, y1, size, space):
+    for x in spread(x0, x1, size, space):
+        for y in spread(y0, y1, size, space):
+            box(layer, x, y, x + size, y + size)
 
 
-def stub_contact(cell, x, y0, y1):
-    """li strip with mcons and the bottom of a met1 stub; returns where the stub starts"""
-    box(cell, "li", x - 85, y0, x + 85, y1)
-    _, ys = cuts(cell, "mcon", x - 85, y0, x + 85, y1, 170, 190)
-    return ys[0] - 60
+def via1(x, y, net):
+    box("via1", x - 75, y - 75, x + 75, y + 75)
+    box("met1", x - 130, y - 160, x + 130, y + 160, net)
+    box("met2", x - 130, y - 160, x + 130, y + 160, net)
 
 
-# devices
-
-def chain(design, block, tokens, flip):
-    """gate net per finger and net per diffusion strip of a row of fingers that share diffusion"""
-    real = [design.device(block, token) for token in tokens if token != "dummy"]
-    first = real[0]["nets"]
-    for start in ((first[0], first[2]) if flip else (first[2], first[0])):
-        region, gates, regions = start, [], [start]
-        for token in tokens:
-            if token == "dummy":
-                gates.append(region)
-                regions.append(region)
-                continue
-            drain, gate, source = design.device(block, token)["nets"][:3]
-            if region not in (drain, source):
-                break
-            region = drain if region == source else source
-            gates.append(gate)
-            regions.append(region)
-        else:
-            return gates, regions
-    require(False, f"{block}: {' '.join(tokens)} share no diffusion in this order")
+def via_stack(x, y, net):
+    """met1 up to met3 at one point"""
+    via1(x, y, net)
+    box("met2", x - 140, y - 185, x + 140, y + 185, net)
+    box("via2", x - 100, y - 100, x + 100, y + 100)
+    box("met3", x - 200, y - 185, x + 200, y + 185, net)
 
 
-def fingers(design, block, name):
-    return FOLDED.get(f"{block}.{name}", int(design.device(block, name).get("nf", 1)))
+# transistor rows
 
+class Row:
+    """fingers side by side from x; line is the diffusion's edge on the channel side and facing is +1 when the
+    channel lies above; strips and gates give the net of each strip and finger, "-" for a bare series node, and
+    each gives every finger a gate contact of its own, for the wide drivers"""
 
-def fingers_of(design, block, tokens):
-    names = [token for token in tokens if token not in ("dummy", "break")]
-    models, widths, lengths = set(), set(), set()
-    for name in set(names):
-        device = design.device(block, name)
-        require(names.count(name) == fingers(design, block, name), f"{block}.{name} has {names.count(name)} fingers drawn")
-        require((block, name) not in design.placed, f"{block}.{name} is drawn twice")
-        design.placed.add((block, name))
-        models.add(device["model"])
-        widths.add(round(device["w"] / fingers(design, block, name) * 1000))
-        lengths.add(round(device["l"] * 1000))
-    require(len(models) == len(widths) == len(lengths) == 1, f"{block}: {' '.join(tokens)} differ in model or finger size")
-    return models.pop(), widths.pop(), lengths.pop()
+    def __init__(self, name, x, line, facing, supply, width, length, strips, gates, each=False):
+        require(len(strips) == len(gates) + 1, f"{name}: {len(gates)} fingers need {len(gates) + 1} strips")
+        self.name, self.x, self.line, self.facing, self.supply, self.each = name, x, line, facing, supply, each
+        self.width, self.length, self.gates = width, length, gates
+        self.strips = [None if net == "-" else net for net in strips]
+        self.pitch = length + STRIP
+        self.right = x + len(gates) * self.pitch + STRIP
+        self.terminals = []
 
+    def y(self, local):
+        return self.line + self.facing * local
 
-def gate_runs(gates):
-    """first and last finger of each run of fingers on one gate net"""
-    runs = []
-    for index, net in enumerate(gates):
-        if runs and runs[-1][2] == net:
-            runs[-1][1] = index
-        else:
-            runs.append([index, index, net])
-    return runs
+    def box(self, layer, x0, low, x1, high, net=None):
+        box(layer, x0, self.y(low), x1, self.y(high), net)
 
+    def strip_centre(self, index):
+        return self.x + index * self.pitch + STRIP // 2
 
-def mos(cell, design, x, block, tokens, flip=False):
-    """fingers side by side from x, with the diffusion's bottom at 0; a "break" starts a new diffusion"""
-    if len(tokens) == 1:
-        tokens = tokens * fingers(design, block, tokens[0])
-    model, width, length = fingers_of(design, block, tokens)
-    segments = [[]]
-    for token in tokens:
-        if token == "break":
-            segments.append([])
-        else:
-            segments[-1].append(token)
-    left, stubs = x, []
-    for segment in segments:
-        right = diffusion(cell, design, x, block, segment, flip, width, length, stubs)
-        x = right + GAP
-    return {"model": model, "left": left, "right": right, "bottom": -200, "top": width + 610, "diff_top": width, "stubs": stubs}
+    def finger_centre(self, index):
+        return self.x + STRIP + index * self.pitch + self.length // 2
 
+    def draw(self, rail):
+        """rail is the local height of the supply strap's middle"""
+        width, supply = self.width, self.supply
+        self.box("diff", self.x, -width, self.right, 0)
 
-def diffusion(cell, design, x, block, tokens, flip, width, length, stubs):
-    gates, regions = chain(design, block, tokens, flip)
-    pitch = length + SD
-    right = x + len(gates) * pitch + SD
-    box(cell, "diff", x, 0, right, width)
-
-    # source and drain strips
-    for index, net in enumerate(regions):
-        centre = x + index * pitch + SD // 2
-        _, ys = cuts(cell, "licon", centre - 85, 60, centre + 85, width - 60, 170, 170)
-        low, high = ys[0] - 80, ys[-1] + 250
+        # strips
+        licons = spread(-width + 60, -60, 170, 170)
+        low, high = licons[0] - 80, licons[-1] + 250
         if high - low < 370:
-            low, high = low - (370 - high + low) // 2, high + (370 - high + low) // 2
-        stubs.append((centre, stub_contact(cell, centre, low, high), net))
-
-    # gates, one contact and poly bar for each run of fingers on one net
-    runs = gate_runs(gates)
-    for index in range(len(gates)):
-        left = x + SD + index * pitch
-        box(cell, "poly", left, -200, left + length, width + 240)
-    centres = []
-    for first, last, net in runs:
-        box(cell, "poly", x + SD + first * pitch, width + 240, x + SD + last * pitch + length, width + 610)
-        centre = x + SD + (first + last) // 2 * pitch + length // 2
-        box(cell, "licon", centre - 85, width + 340, centre + 85, width + 510)
-        stubs.append((centre, stub_contact(cell, centre, width + 240, width + 610), net))
-        centres.append(centre)
-    box(cell, "npc", min(centres) - 185, width + 240, max(centres) + 185, width + 610)
-    return right
-
-
-# latch strip: the gates and drains of one side meet on a met1 band above the diffusion, the other side's below,
-# with the vss bar between the diffusion and the lower band
-STRIP_RISER = 1360  # lower band's riser, then the vss riser, then the diffusion
-
-
-def latch(cell, design, x, block, tokens, upper, lower):
-    """units on one diffusion; upper net's contacts meet above it, lower net's below, vss below the diffusion"""
-    model, width, length = fingers_of(design, block, tokens)
-    gates, regions = chain(design, block, tokens, False)
-    require(set(gates + regions) == {upper, lower, "vss"}, f"{block}: latch strip nets {set(gates + regions)}")
-    pitch = length + SD
-    start = x + STRIP_RISER
-    right = start + len(gates) * pitch + SD
-    box(cell, "diff", start, 0, right, width)
-    ys = spread(60, width - 60, 170, 170)
-    top_band, vss_bar, low_band = (width + 310, width + 540), (-540, -310), (-1540, -1310)
-    joins = {upper: [], lower: [], "vss": []}
-
-    def contact(centre, y0, y1):
-        box(cell, "mcon", centre - 85, y0 + 30, centre + 85, y1 - 30)
-
-    for index, net in enumerate(regions):
-        centre = start + index * pitch + SD // 2
-        for y in ys:
-            box(cell, "licon", centre - 85, y, centre + 85, y + 170)
-        low, high = ys[0] - 80, ys[-1] + 250
-        if net == upper:
-            high = width + 610
-            contact(centre, *top_band)
-        else:
-            low = (vss_bar if net == "vss" else low_band)[0] - (40 if net == "vss" else 0)
-            contact(centre, *(vss_bar if net == "vss" else low_band))
-        box(cell, "li", centre - 85, low, centre + 85, high)
-        joins[net].append(centre)
-    runs = gate_runs(gates)
-    for first, last, net in runs:
-        low, high = start + SD + first * pitch, start + SD + last * pitch + length
-        centre = start + SD + (first + last) // 2 * pitch + length // 2
-        for index in range(first, last + 1):
-            left = start + SD + index * pitch
-            box(cell, "poly", left, -130 if net == upper else -240, left + length, width + (240 if net == upper else 130))
-        if net == upper:
-            box(cell, "poly", low, width + 240, high, width + 610)
-            box(cell, "licon", centre - 85, width + 340, centre + 85, width + 510)
-            box(cell, "npc", centre - 185, width + 240, centre + 185, width + 610)
-            box(cell, "li", centre - 85, width + 240, centre + 85, width + 610)
-            contact(centre, *top_band)
-        else:
-            box(cell, "poly", low, -610, high, -240)
-            box(cell, "licon", centre - 85, -510, centre + 85, -340)
-            box(cell, "npc", centre - 185, -610, centre + 185, -240)
-            band = vss_bar if net == "vss" else low_band
-            box(cell, "li", centre - 85, min(band[0] - 40, -610) if net == "vss" else band[0], centre + 85, -240)
-            contact(centre, *band)
-        joins[net].append(centre)
-    riser, ground = x + 130, x + 930
-    box(cell, "met1", min(joins[upper]) - 150, top_band[0], max(joins[upper]) + 150, top_band[1])
-    box(cell, "met1", ground - 130, vss_bar[0], max(joins["vss"]) + 150, vss_bar[1])
-    box(cell, "met1", riser - 130, low_band[0], max(joins[lower]) + 150, low_band[1])
-    stubs = [(riser, low_band[0], lower), (ground, vss_bar[0], "vss"), (max(joins[upper]), top_band[0], upper)]
-    return {"model": model, "left": x, "right": right, "bottom": low_band[0], "top": width + 610, "diff_top": width,
-            "stubs": stubs}
-
-
-def strip_ends(design, block, tokens, upper):
-    """the lower net's riser and the upper net's stub, from the strip's left"""
-    length = round(design.device(block, tokens[-1])["l"] * 1000)
-    gates, regions = chain(design, block, tokens, False)
-    ends = [index * (length + SD) + SD // 2 for index, net in enumerate(regions) if net == upper]
-    ends += [SD + index * (length + SD) + length // 2 for index, net in enumerate(gates) if net == upper]
-    return 130, STRIP_RISER + max(ends)
-
-
-def resistors(cell, design, x, block, parts):
-    """horizontal bars of res_high_po, one a segment, each shifted right of the one below so that their stubs pass"""
-    pitch, shift, head = 1500, 3000, 2080
-    stubs, ends, y = [], [], 0
-    for name, segments in parts:
-        device = design.device(block, name)
-        require(round(device["w"] * 1000) == 350, f"{block}.{name} is no 0.35 um res_high_po")
-        require((block, name) not in design.placed, f"{block}.{name} is drawn twice")
-        design.placed.add((block, name))
-        # lvs compares the summed length, so each segment carries one more head in the extracted netlist
-        length = round(device["l"] * 1000 / segments / 5) * 5
-        nets = [device["nets"][0], *(f"{block}.{name}_joint{index}" for index in range(1, segments)), device["nets"][1]]
-        for index in range(segments):
-            end = x + 2 * head + length
-            box(cell, "poly", x, y - 175, end, y + 175)
-            box(cell, "poly_resistor", x + head, y - 175, x + head + length, y + 175)
-            box(cell, "npc", x - 95, y - 270, end + 95, y + 270)
-            for start, net in ((x, nets[index]), (end - head, nets[index + 1])):
-                outer = 80 if start == x else 0
-                box(cell, "licon", start + outer, y - 95, start + head - 80 + outer, y + 95)
-                box(cell, "li", start - 80 + outer, y - 175, start + head + outer, y + 175)
-                cuts(cell, "mcon", start + 40, y - 85, start + head - 40, y + 85, 170, 190)
-                box(cell, "met1", start - 5, y - 130, start + head + 5, y + 130)
-                stubs.append((start + head // 2, y - 130, net))
-            ends.append((x, end))
-            x, y = x + shift, y + pitch
-    box(cell, "rpm", ends[0][0] - 200, -635, max(end for _, end in ends) + 200, y - pitch + 635)
-    return {"model": "res", "left": ends[0][0], "right": max(end for _, end in ends), "bottom": -175,
-            "top": y - pitch + 175, "stubs": stubs}
-
-
-# rows inside guard rings
-
-def ring(design, name, kind, parts, stops=()):
-    """a guard ring around parts placed side by side: substrate ties for nmos and resistors, well ties for pmos;
-    a "|" starts a column, at stops[column] if that is further right"""
-    cell = gdstk.Cell(name)
-    placed, x, breaks = [], 0, []
-    for part in parts:
-        if part == "|":
-            x = max(x, stops[len(breaks)]) if len(stops) > len(breaks) else x
-            breaks.append(x)
-            continue
-        if part[0] == "skip":
-            x += part[1]
-            continue
-        scratch = gdstk.Cell("part")
-        draw = {"res": resistors, "latch": latch}.get(part[0], mos)
-        drawn = draw(scratch, design, x, *part[1:])
-        require(kind == "res" or drawn["model"].endswith(kind + "_g5v0d10v5"), f"{name} holds a device that is no {kind}")
-        placed.append((scratch, drawn))
-        x = drawn["right"] + GAP
-
-    # parts flush with the side that faces the channel
-    ceiling = max(drawn["top"] for _, drawn in placed)
-    for scratch, drawn in placed:
-        shift = ceiling - drawn["top"]
-        for polygon in scratch.polygons:
-            cell.add(polygon.translate(0, shift / 1000))
-        drawn["stubs"] = [(sx, sy + shift, net) for sx, sy, net in drawn["stubs"]]
-        drawn["bottom"] += shift
-        drawn["diff_bottom"] = shift
-    placed = [drawn for _, drawn in placed]
-    left, right = -GAP, placed[-1]["right"] + GAP
-    bottom, top = min(p["bottom"] for p in placed) - 500, ceiling + 500
-
-    # implants inside
-    if kind != "res":
-        low, high = min(p["diff_bottom"] for p in placed), max(p["diff_bottom"] + p["diff_top"] for p in placed)
-        box(cell, "nplus" if kind == "nfet" else "pplus", -125, low - 125, right - GAP + 125, high + 125)
-        if kind == "nfet":
-            box(cell, "tip_implant", -185, low - 185, right - GAP + 185, high + 185)
-
-    # tap ring
-    tie = "vdd" if kind == "pfet" else "vss"
-    sides = [(left - RING, bottom - RING, right + RING, bottom), (left - RING, top, right + RING, top + RING),
-             (left - RING, bottom, left, top), (right, bottom, right + RING, top)]
-    for x0, y0, x1, y1 in sides:
-        box(cell, "tap", x0, y0, x1, y1)
-        box(cell, "pplus" if tie == "vss" else "nplus", x0 - 125, y0 - 125, x1 + 125, y1 + 125)
-    for y in (bottom - RING // 2, top + RING // 2):
-        cuts(cell, "licon", left + 100, y - 85, right - 100, y + 85, 170, 340)
-        box(cell, "li", left - RING, y - 85, right + RING, y + 85)
-    for x in (left - RING // 2, right + RING // 2):
-        cuts(cell, "licon", x - 85, bottom + 100, x + 85, top - 100, 170, 340)
-        box(cell, "li", x - 85, bottom - RING, x + 85, top + RING)
-    stubs = [stub for p in placed for stub in p["stubs"]]
-    for x in (left - RING // 2, right + RING // 2):
-        stubs.append((x, stub_contact(cell, x, top + RING // 2 - 85, top + RING // 2 + 85), tie))
-    outer = [left - RING - 125, bottom - RING - 125, right + RING + 125, top + RING + 125]
-    if kind == "res":
-        box(cell, "pplus", *outer)
-    if kind == "pfet":
-        outer = [left - RING - 400, bottom - RING - 400, right + RING + 400, top + RING + 400]
-        box(cell, "nwell", *outer)
-    return cell, stubs, outer, breaks
-
-
-# rows facing across channels
-
-def row(design, specs, mirror, stops=()):
-    """rings side by side from x = 0; stops give the first ring's columns. returns references to place and stubs
-    as distances from the row's channel edge"""
-    placed, stubs, x, height, breaks = [], [], 0, 0, []
-    for index, spec in enumerate(specs):
-        require(spec[1] != ("pfet" if not mirror else "nfet") and (spec[1] != "res" or not mirror),
-                f"{spec[0]} is on the wrong side of its channel")
-        cell, ring_stubs, outer, found = ring(design, *spec, stops=stops if index == 0 else ())
-        origin = x - outer[0]
-        if index == 0:
-            breaks = [origin + b for b in found]
-        placed.append((cell, origin, outer))
-        stubs += [(sx + origin, outer[3] - sy, net) for sx, sy, net in ring_stubs]
-        height = max(height, outer[3] - outer[1])
-        x += outer[2] - outer[0] + 3000
-    return placed, stubs, x - 3000, height, breaks
-
-
-def columns(design, lower, upper):
-    """stops that line up the columns of both rows' first rings"""
-    stops = {False: (), True: ()}
-    while True:
-        saved, found = set(design.placed), {}
-        for mirror, specs in ((False, lower), (True, upper)):
-            placed, _, _, _, breaks = row(design, specs, mirror, stops[mirror])
-            found[mirror] = placed[0][1], breaks
-        design.placed = saved
-        require(len(found[False][1]) == len(found[True][1]), f"{lower[0][0]} and {upper[0][0]} differ in columns")
-        if found[False][1] == found[True][1]:
-            return stops
-        shared = [max(a, b) for a, b in zip(found[False][1], found[True][1])]
-        stops = {mirror: tuple(x - origin for x in shared) for mirror, (origin, _) in found.items()}
-
-
-def pack(order, extents, below, gap):
-    """nets onto tracks in the listed order, each on the lowest that has room and keeps stubs apart"""
-    tracks, level = [], {}
-    for net in order:
-        low = max([level[a] + 1 for a, b in below if b == net and a in level], default=0)
-        high = min([level[b] for a, b in below if a == net and b in level], default=len(tracks))
-        require(low <= high, f"{net}: stubs cross both ways with {[a for a, b in below if b == net]} {[b for a, b in below if a == net]}")
-        spot = next((t for t in range(low, high) if all(extents[net][0] > extents[other][1] + gap(net, other)
-                                                          or extents[other][0] > extents[net][1] + gap(net, other)
-                                                          for other in tracks[t])), None)
-        if spot is None:
-            spot = high
-            tracks.insert(spot, [])
-            level = {n: t + (t >= spot) for n, t in level.items()}
-        tracks[spot].append(net)
-        level[net] = spot
-    return tracks
-
-
-def route(top, design, floorplan, orders):
-    """each band: a row of nmos and resistor rings, a channel of met2 tracks, a mirrored row of pmos rings above;
-    met1 stubs into the channel, met3 risers for nets in several channels"""
-    bands = []
-    for lower, upper in floorplan:
-        lower, upper = [RINGS[name] for name in lower], [RINGS[name] for name in upper]
-        stops = columns(design, lower, upper)
-        bands.append((row(design, lower, False, stops[False]), row(design, upper, True, stops[True])))
-    width = max(r[2] for band in bands for r in band)
-
-    # risers: a net in several channels, at the mean of its stubs
-    seen = {}
-    for index, band in enumerate(bands):
-        for _, stubs, _, _, _ in band:
-            for sx, _, net in stubs:
-                seen.setdefault(net, {}).setdefault(index, []).append(sx)
-    risers = [("vss", -3000, SUPPLY_RISER), ("vdd", -6000, SUPPLY_RISER),
-              ("vss", width + 3000, SUPPLY_RISER), ("vdd", width + 6000, SUPPLY_RISER)]
-    shared = sorted((net for net in seen if net not in ("vss", "vdd") and len(seen[net]) > 1),
-                    key=lambda net: sum(sum(xs) for xs in seen[net].values()) / sum(len(xs) for xs in seen[net].values()))
-    last = -10 ** 9
-    for net in shared:
-        xs = [x for found in seen[net].values() for x in found]
-        x = max(sum(xs) // len(xs) // 5 * 5, last + RISER_PITCH)
-        risers.append((net, x, RISER))
-        last = x
-
-    y, tracks_at, labels = 0, {}, {}
-    for index, ((lower, lower_stubs, _, lower_height, _), (upper, upper_stubs, _, upper_height, _)) in enumerate(bands):
-        # extents and which stub must end below which
-        extents = {}
-        for sx, _, net in lower_stubs + upper_stubs:
-            low, high = extents.get(net, (sx, sx))
-            extents[net] = (min(low, sx - 300), max(high, sx + 300))
-        for net, x, size in risers:
-            if net in extents and net not in ("vss", "vdd"):
-                extents[net] = (min(extents[net][0], x - size // 2 - 100), max(extents[net][1], x + size // 2 + 100))
-        below = {(a, b) for ax, _, a in lower_stubs for bx, _, b in upper_stubs
-                 if a != b and abs(ax - bx) < 400 and not {a, b} & {"vss", "vdd"}}
-        order = orders[index].split()
-        used = set(extents) - {"vss", "vdd"}
-        require(used == set(order), f"channel {index}: missing {sorted(used - set(order))}, unused {sorted(set(order) - used)}")
-        require(not any(net == "vdd" for _, _, net in lower_stubs) and not any(net == "vss" for _, _, net in upper_stubs),
-                f"channel {index}: a supply stub would cross the channel")
-        quiet = lambda a, b: TRACK_SPACE + 300 + max(QUIET.get(a, 0), QUIET.get(b, 0))
-        tracks = [["vss"]] + pack(order, extents, below, quiet) + [["vdd"]]
-
-        # rows and tracks, from the bottom up
-        base = y
-        edge = base + lower_height
-        for cell, origin, outer in lower:
-            top.add(gdstk.Reference(cell, (origin / 1000, (edge - outer[3]) / 1000)))
-        placed, y, previous = {}, edge + 600, []
-        for track in tracks:
-            half = max(WIDE.get(net, TRACK) for net in track) // 2
-            if previous:
-                y += max(QUIET.get(net, 0) for net in track + previous)
-            for net in track:
-                placed[net] = y + half
-            y += 2 * half + TRACK_SPACE
-            previous = track
-        ceiling = y - TRACK_SPACE + 600
-        for cell, origin, outer in upper:
-            top.add(gdstk.Reference(cell, (origin / 1000, (ceiling + outer[3]) / 1000), x_reflection=True))
-        tracks_at[index] = placed
-
-        # stubs, tracks and their vias
-        for sx, depth, net in lower_stubs:
-            box(top, "met1", sx - 130, edge - depth, sx + 130, placed[net] + 160)
-        for sx, depth, net in upper_stubs:
-            box(top, "met1", sx - 130, placed[net] - 160, sx + 130, ceiling + depth)
-        # stubs of one net that meet from both rows share a via
-        for net, y in placed.items():
-            xs = sorted({sx for sx, _, n in lower_stubs + upper_stubs if n == net})
-            groups = []
-            for sx in xs:
-                if groups and sx - groups[-1][-1] < 400:
-                    groups[-1].append(sx)
-                else:
-                    groups.append([sx])
-            for group in groups:
-                box(top, "met1", group[0] - 130, y - 160, group[-1] + 130, y + 160)
-                box(top, "via1", group[0] - 75, y - 75, group[0] + 75, y + 75)
-        for net, centre in placed.items():
-            half = WIDE.get(net, TRACK) // 2
-            low, high = extents[net] if net not in ("vss", "vdd") else (-7000 if net == "vdd" else -4000, width + (7000 if net == "vdd" else 4000))
-            box(top, "met2", low, centre - half, high, centre + half)
-            if net in design.ports and net not in labels:
-                labels[net] = (low, centre, half)
-        y = ceiling + upper_height + 1000
-    height = y - 1000
-
-    # risers
-    for net, x, size in risers:
-        ys = [placed[net] for placed in tracks_at.values() if net in placed]
-        half = WIDE.get(net, TRACK) // 2
-        box(top, "met3", x - size // 2, min(ys) - half - 200, x + size // 2, max(ys) + half + 200)
-        for y in ys:
-            if half == TRACK // 2:
-                box(top, "met2", x - 185, y - 185, x + 185, y + 185)
-                box(top, "via2", x - 100, y - 100, x + 100, y + 100)
+            low, high = low - (370 - high + low) // 10 * 5, high + (370 - high + low) // 10 * 5 + 5
+        for index, net in enumerate(self.strips):
+            if net is None:
+                continue
+            centre = self.strip_centre(index)
+            for start in licons:
+                self.box("licon", centre - 85, start, centre + 85, start + 170)
+            self.box("li", centre - 85, low, centre + 85, high, net)
+            mcons = spread(low, high, 170, 190)
+            for start in mcons:
+                self.box("mcon", centre - 85, start, centre + 85, start + 170)
+            if net == supply:
+                self.box("met1", centre - 130, rail, centre + 130, mcons[-1] + 230, net)
             else:
-                cuts(top, "via2", x - size // 2 + 100, y - half + 100, x + size // 2 - 100, y + half - 100, 200, 200)
+                self.box("met1", centre - 130, mcons[0] - 60, centre + 130, HEAD[1], net)
+                self.contact(centre, net)
 
-    # ports on their tracks
-    for net, (low, centre, half) in labels.items():
-        box(top, "met2_pin", low, centre - half, low + 1000, centre + half)
-        top.add(gdstk.Label(net, ((low + 500) / 1000, centre / 1000), layer=LAYER["met2_label"][0], texttype=LAYER["met2_label"][1]))
-    require(set(labels) == set(design.ports), f"ports without a track: {sorted(set(design.ports) - set(labels))}")
-    return height
+        # gates, one contact for each run of fingers on one net
+        index = 0
+        while index < len(self.gates):
+            net = self.gates[index]
+            last = index
+            while last + 1 < len(self.gates) and self.gates[last + 1] == net and net != "dummy" and not self.each:
+                last += 1
+            left, right = self.x + STRIP + index * self.pitch, self.x + STRIP + last * self.pitch + self.length
+            if net == "dummy":
+                self.dummy(index, rail)
+            else:
+                for finger in range(index, last + 1):
+                    start = self.x + STRIP + finger * self.pitch
+                    self.box("poly", start, -width - END, start + self.length, HEAD[0])
+                self.box("poly", left, HEAD[0], right, HEAD[1])
+                centre = self.finger_centre((index + last) // 2)
+                self.box("licon", centre - 85, HEAD[0] + 100, centre + 85, HEAD[1] - 100)
+                self.box("npc", centre - 185, HEAD[0], centre + 185, HEAD[1])
+                self.box("li", centre - 85, HEAD[0], centre + 85, HEAD[1], net)
+                self.box("mcon", centre - 85, HEAD[0] + 115, centre + 85, HEAD[1] - 85)
+                self.box("met1", centre - 130, HEAD[0] + 50, centre + 130, HEAD[1], net)
+                self.contact(centre, net)
+            index = last + 1
+        return self
 
+    def contact(self, x, net):
+        """via1 on the channel side, where the met2 stub starts"""
+        y = self.y((HEAD[0] + HEAD[1]) // 2 + 25)
+        box("via1", x - 75, y - 75, x + 75, y + 75)
+        box("met2", x - 130, y - 160, x + 130, y + 160, net)
+        self.terminals.append((x, y, net))
 
-# placement
-
-def pattern(text, numbered=False, **names):
-    """one finger a letter; numbered names the units of a letter name1, name2, ..."""
-    counts, tokens = {}, []
-    for word in text.split():
-        if word in ("dummy", "break"):
-            tokens.append(word)
-            continue
-        for letter in word:
-            counts[letter] = counts.get(letter, 0) + 1
-            tokens.append(f"{names[letter]}{counts[letter]}" if numbered else names[letter])
-    return tokens
-
-
-def plain(block, *names):
-    """devices in a row of their own diffusion"""
-    return [("mos", block, [name]) for name in names]
-
-
-def chained(block, *names, flip=False):
-    """devices sharing diffusion, in this order"""
-    return [("mos", block, list(names), flip)]
-
-
-def extent(design, block, tokens):
-    """drawn width of fingers on their diffusions"""
-    name = next(token for token in tokens if token not in ("dummy", "break"))
-    if len(tokens) == 1:
-        tokens = tokens * fingers(design, block, name)
-    pitch = round(design.device(block, name)["l"] * 1000) + SD
-    breaks = tokens.count("break")
-    return (len(tokens) - breaks) * pitch + (breaks + 1) * SD + breaks * GAP
-
-
-def table(*columns):
-    """parts in columns that line up with the facing row's"""
-    return [part for index, column in enumerate(columns) for part in (["|"] if index else []) + column]
-
-
-RINGS = {}
+    def dummy(self, index, rail):
+        """a finger with its gate and both strips on the row's supply, contacted on the supply side"""
+        left, right = self.strips[index], self.strips[index + 1]
+        DUMMIES.append((self.name, index, self.supply, left, self.supply, right))
+        start = self.x + STRIP + index * self.pitch
+        centre = start + self.length // 2
+        low = -self.width - HEAD[1]
+        self.box("poly", start, low, start + self.length, END)
+        self.box("poly", start, low, start + self.length, -self.width - HEAD[0])
+        self.box("licon", centre - 85, low + 100, centre + 85, low + 270)
+        self.box("npc", centre - 185, low, centre + 185, -self.width - HEAD[0])
+        self.box("li", centre - 85, low, centre + 85, -self.width - HEAD[0], self.supply)
+        self.box("mcon", centre - 85, low + 100, centre + 85, low + 270)
+        self.box("met1", centre - 130, rail, centre + 130, -self.width - HEAD[0], self.supply)
 
 
-def rings(design):
-    latch = pattern("dummy BFANNNNANNNNBBNAF", numbered=True, A="mloada", N="mona", B="mloadb", F="moffb")
-    inputs = pattern("dummy AABBBBAA dummy", A="min1", B="min2")
-    folds = pattern("dummy AAAAA break BBBBBBBBBB break AAAAA dummy", A="mfold1", B="mfold2")
-    # level shifter nmos on either end of the latch strip, cascodes over its two stubs, shifter pmos over its middle
-    shifter = extent(design, "comparator", ["mshiftnb"])
-    riser, stub = (shifter + GAP + end for end in strip_ends(design, "comparator", latch, "comparator.latcha"))
-    cascode, pull = extent(design, "comparator", ["mcas1"]), extent(design, "comparator", ["mshiftpa", "mshiftpb"])
-    # folded in two, the drain in the middle
-    first = riser - cascode // 2
-    middle = (riser + stub) // 2 - pull // 2 - (first + cascode + GAP)
-    last = stub - cascode // 2 - (first + cascode + GAP + middle + pull + GAP)
-    # input pair under the middle of the fold sources, its stubs between theirs
-    ahead = sum(extent(design, "comparator", tokens) + GAP for tokens in (["mnbias", "mcassink"], ["mtail"], ["mtailon"]))
-    pitch = round(design.device("comparator", folds[1])["l"] * 1000) + SD
-    centring = (extent(design, "comparator", folds) - extent(design, "comparator", inputs)) // 2 - ahead + pitch // 2
-    found = [
-        ("comparator_nmos", "nfet", table(
-            plain("comparator", "mbufn2"), plain("comparator", "mbufn1", "mwaken", "mawaken"),
-            plain("comparator", "mshiftreset"),
-            [("mos", "comparator", ["mshiftnb"], True), ("latch", "comparator", latch, "comparator.latcha", "comparator.latchb"),
-             ("mos", "comparator", ["mshiftna"])],
-            [*chained("comparator", "mnbias", "mcassink"), ("skip", centring // 5 * 5), *plain("comparator", "mtail", "mtailon"),
-             ("mos", "comparator", inputs)])),
-        ("comparator_pmos", "pfet", table(
-            plain("comparator", "mbufp2"),
-            plain("comparator", "mbufp1", "mwakep", "mawakep"),
-            [*plain("comparator", "mcasref", "mcasoff"), *chained("comparator", "mbias", "mtailref")],
-            [("skip", first // 5 * 5), *plain("comparator", "mcas1"), ("skip", middle // 5 * 5),
-             *chained("comparator", "mshiftpa", "mshiftpb"), ("skip", last // 5 * 5), *plain("comparator", "mcas2")],
-            [("mos", "comparator", folds)])),
-        ("driver_nmos", "nfet", table(
-            plain("driver", "msensen"), chained("driver", "monn1", "monn2", "monn3"), plain("driver", "moninvn"),
-            plain("driver", "mlaten"), chained("driver", "marmn1", "marmn2", "marmn3"), plain("driver", "marminvn"),
-            plain("driver", "mreadyn"), chained("driver", "menn1", "menn2"), chained("driver", "mndrvn", "mndrvn2"),
-            plain("driver", "mnd1n"), plain("driver", "mnd2n"), plain("driver", "mnd3n"), plain("driver", "moutn"),
-            plain("driver", "mpd2n"), plain("driver", "mpd1n"), chained("driver", "mpdrvn1", "mpdrvn2", "mpdrvn3"),
-            plain("driver", "mpassn"), plain("guard", "mreadyn"), plain("guard", "menable_clear"),
-            chained("guard", "mswing", "mswing_enable", flip=True), plain("guard", "mleg", "mtail"))),
-        ("driver_pmos", "pfet", table(
-            plain("driver", "msensep"), chained("driver", "monp1", "monp2", "monp3"), plain("driver", "moninvp"),
-            plain("driver", "mlatep"), chained("driver", "marmp1", "marmp2", "marmp3"), plain("driver", "marminvp"),
-            plain("driver", "mreadyp"), chained("driver", "menp1", "menp2"), chained("driver", "mndrvp", "mndrvp2"),
-            plain("driver", "mnd1p"), plain("driver", "mnd2p"), plain("driver", "mnd3p"), plain("driver", "moutp"),
-            plain("driver", "mpd2p"), plain("driver", "mpd1p"), [*plain("driver", "mpdrvp1"), *chained("driver", "mpdrvp2", "mpdrvp3")],
-            plain("driver", "mpassp"), plain("guard", "mreadyp"), plain("guard", "menable_charge"),
-            plain("guard", "mreference", "msense"), [*chained("guard", "moffbias", "moffdetect"), *plain("guard", "mguard")])),
-        ("guard_resistors", "res", [("res", "guard", [("rswing", 1), ("rload", 1), ("rreference", 2)])]),
-    ]
-    RINGS.update({spec[0]: spec for spec in found})
+class Strip(Row):
+    """latch units on one diffusion, their contacts kept off the channel: the upper net's drains and gates meet on a
+    met1 band over the diffusion, the lower net's on a band under it, with the vss bar between the diffusion and
+    that band; the vss bar drops to the strap at the strip's left, and each band rises once in met2 at its right"""
+
+    def __init__(self, name, x, line, width, length, strips, gates, upper, lower):
+        super().__init__(name, x, line, 1, "vss", width, length, strips, gates)
+        self.upper, self.lower = upper, lower
+
+    def draw(self, rail):
+        bottom = -self.width
+        self.box("diff", self.x, bottom, self.right, 0)
+        licons = spread(bottom + 60, -60, 170, 170)
+        upper_band, vss_bar, lower_band = (290, 610), (bottom - 560, bottom - 240), (bottom - 1560, bottom - 1240)
+        joins = {self.upper: [], self.lower: [], "vss": []}
+
+        def contact(x, band, net):
+            middle = (band[0] + band[1]) // 2
+            self.box("mcon", x - 85, middle - 85, x + 85, middle + 85)
+            joins[net].append(x)
+
+        # strips
+        for index, net in enumerate(self.strips):
+            centre = self.strip_centre(index)
+            for start in licons:
+                self.box("licon", centre - 85, start, centre + 85, start + 170)
+            if net == self.upper:
+                self.box("li", centre - 85, licons[0] - 80, centre + 85, upper_band[1], net)
+                contact(centre, upper_band, net)
+            else:
+                band = vss_bar if net == "vss" else lower_band
+                self.box("li", centre - 85, band[0], centre + 85, licons[-1] + 250, net)
+                contact(centre, band, net)
+
+        # gates, each finger contacted on the side of its net
+        for index, net in enumerate(self.gates):
+            start = self.x + STRIP + index * self.pitch
+            centre = start + self.length // 2
+            if net == "dummy":
+                DUMMIES.append((self.name, index, "vss", self.strips[index], "vss", self.strips[index + 1]))
+                net = "vss"
+            if net == self.upper:
+                self.box("poly", start, bottom - 130, start + self.length, HEAD[1])
+                self.box("licon", centre - 85, HEAD[0] + 100, centre + 85, HEAD[1] - 100)
+                self.box("npc", centre - 185, HEAD[0], centre + 185, HEAD[1])
+                self.box("li", centre - 85, HEAD[0], centre + 85, HEAD[1], net)
+                contact(centre, upper_band, net)
+            else:
+                head = (bottom - HEAD[1], bottom - HEAD[0])
+                band = vss_bar if net == "vss" else lower_band
+                self.box("poly", start, head[0], start + self.length, 130)
+                self.box("licon", centre - 85, head[0] + 100, centre + 85, head[1] - 100)
+                self.box("npc", centre - 185, head[0], centre + 185, head[1])
+                self.box("li", centre - 85, min(band[0], head[0]), centre + 85, head[1], net)
+                contact(centre, band, net)
+
+        # bands, the vss drop at the left and the two rises at the right
+        drop = self.x - 300
+        self.box("met1", drop - 130, vss_bar[0], max(joins["vss"]) + 150, vss_bar[1], "vss")
+        self.box("met1", drop - 130, rail, drop + 130, vss_bar[1], "vss")
+        self.box("met1", min(joins[self.upper]) - 150, upper_band[0], max(joins[self.upper]) + 150, upper_band[1], self.upper)
+        rise = max(joins[self.lower])
+        self.box("met1", min(joins[self.lower]) - 150, lower_band[0], rise + 150, lower_band[1], self.lower)
+        for x, band, net in ((max(joins[self.upper]), upper_band, self.upper), (rise, lower_band, self.lower)):
+            y = self.y((band[0] + band[1]) // 2)
+            box("via1", x - 75, y - 75, x + 75, y + 75)
+            box("met2", x - 130, y - 160, x + 130, self.y(HEAD[1]) + 160, net)
+            self.terminals.append((x, self.y(HEAD[1]), net))
+        return self
 
 
-# bands from the bottom up: the row below its channel, then the mirrored row above it
-FLOORPLAN = [
-    (["comparator_nmos"], ["comparator_pmos"]),
-    (["driver_nmos", "guard_resistors"], ["driver_pmos"]),
-]
+def stray_dummies(dummies):
+    """dummies whose gate or either strip is off the row's supply"""
+    return [dummy for dummy in dummies if not dummy[2] == dummy[3] == dummy[4] == dummy[5]]
 
-# nets of each channel in the order they take tracks, lowest first
-ORDERS = [
-    "comparator.tail comparator.latcha comparator.latchb comparator.shifta comparator.shiftb comparator.outb decision "
-    "comparator.tailswitch sense vout comparator.nbias comparator.awake comparator.asleep "
-    "comparator.cbias ibias comparator.fold1 comparator.fold2",
-    "gate other sense ready hold decision driver.sensel driver.onb driver.onx driver.arm driver.on driver.ony "
-    "driver.onlate driver.armb driver.armx driver.army driver.readyb driver.en driver.enx driver.nd0 driver.ndx "
-    "driver.nd1 driver.nd2 driver.ng driver.pd0 driver.pdx driver.pdy driver.pd1 driver.pg guard.readyb guard.enable "
-    "guard.swing guard.swing_low guard.leg guard.tail guard.bias guard.detect guard.rreference_joint1",
-]
+
+# rings
+
+class Ring:
+    """a tap ring around rows that share a supply line and facing: substrate ties around nmos, well ties in an
+    n-well around pmos; its sides are strapped in met1 with mcons at pitch"""
+
+    def __init__(self, name, kind, rows, depth=None, left=None, right=None):
+        first = rows[0]
+        self.name, self.kind, self.rows = name, kind, rows
+        self.supply, self.line, self.facing = first.supply, first.line, first.facing
+        require(all((row.supply, row.line, row.facing) == (self.supply, self.line, self.facing) for row in rows),
+                f"{name}: rows differ in supply or line")
+        self.depth = depth if depth is not None else max(row.width for row in rows) + SUPPLY_GAP
+        self.left = left if left is not None else min(row.x for row in rows) - GAP
+        self.right = right if right is not None else max(row.right for row in rows) + GAP
+        self.rail = -self.depth - TAP // 2
+        self.top = HEAD[1] + CHANNEL_GAP
+
+    def y(self, local):
+        return self.line + self.facing * local
+
+    def side(self, local):
+        """absolute span of the tap side whose inner edge is at local"""
+        outward = -1 if local < 0 else 1
+        return sorted((self.y(local), self.y(local + outward * TAP)))
+
+    def draw(self):
+        for row in self.rows:
+            require(row.x - GAP >= self.left and row.right + GAP <= self.right, f"{row.name} is outside {self.name}")
+            require(row.width + SUPPLY_GAP <= self.depth, f"{row.name} is deeper than {self.name}")
+            row.draw(self.rail)
+        tie = self.supply
+        implant, tap_implant = ("nplus", "pplus") if self.kind == "nfet" else ("pplus", "nplus")
+
+        # implants over the devices
+        x0, x1 = min(row.x for row in self.rows), max(row.right for row in self.rows)
+        deepest = max(row.width for row in self.rows)
+        low, high = sorted((self.y(-deepest), self.y(0)))
+        box(implant, x0 - 125, low - 125, x1 + 125, high + 125)
+        if self.kind == "nfet":
+            box("tip_implant", x0 - 185, low - 185, x1 + 185, high + 185)
+
+        # tap and its straps
+        bottom, top = self.side(-self.depth), self.side(self.top)
+        inner = (bottom[1], top[0]) if bottom[0] < top[0] else (top[1], bottom[0])
+        outer = (min(bottom[0], top[0]), max(bottom[1], top[1]))
+        sides = [(self.left - TAP, y0, self.right + TAP, y1) for y0, y1 in (bottom, top)]
+        sides += [(self.left - TAP, inner[0], self.left, inner[1]), (self.right, inner[0], self.right + TAP, inner[1])]
+        for x0, y0, x1, y1 in sides:
+            box("tap", x0, y0, x1, y1)
+            box(tap_implant, x0 - 125, y0 - 125, x1 + 125, y1 + 125)
+            box("met1", x0, y0, x1, y1, tie)
+        for y0, y1 in (bottom, top):
+            middle = (y0 + y1) // 2
+            cuts("licon", self.left + 100, middle - 85, self.right - 100, middle + 85, 170, 170)
+            box("li", self.left - TAP, middle - 85, self.right + TAP, middle + 85, tie)
+            cuts("mcon", self.left - TAP + 85, middle - 85, self.right + TAP - 85, middle + 85, 170, 190)
+        for x in (self.left - TAP // 2, self.right + TAP // 2):
+            cuts("licon", x - 85, inner[0] + 100, x + 85, inner[1] - 100, 170, 170)
+            box("li", x - 85, outer[0], x + 85, outer[1], tie)
+            cuts("mcon", x - 85, inner[0] + 100, x + 85, inner[1] - 100, 170, 190)
+        if self.kind == "pfet":
+            box("nwell", self.left - TAP - 400, outer[0] - 400, self.right + TAP + 400, outer[1] + 400)
+        self.outer = (self.left - TAP, outer[0], self.right + TAP, outer[1])
+        return self
+
+    def strap(self):
+        """absolute span of the supply-side strap"""
+        return self.side(-self.depth)
+
+    def strap_box(self):
+        y0, y1 = self.strap()
+        return self.left - TAP, y0, self.right + TAP, y1
+
+    def terminals(self):
+        return [terminal for row in self.rows for terminal in row.terminals]
+
+
+def tap_line(kind, net, x0, y0, x1, y1, reach=0):
+    """a strapped tap: substrate tie (ptap) or well tie (ntap, in its own n-well); reach carries the li and met1 of a
+    ring's side over the corners it shares with the other sides"""
+    box("tap", x0, y0, x1, y1)
+    box("pplus" if kind == "ptap" else "nplus", x0 - 125, y0 - 125, x1 + 125, y1 + 125)
+    box("met1", x0, y0 - reach, x1, y1 + reach, net)
+    if x1 - x0 > y1 - y0:
+        middle = (y0 + y1) // 2
+        cuts("licon", x0 + 100, middle - 85, x1 - 100, middle + 85, 170, 170)
+        box("li", x0, middle - 85, x1, middle + 85, net)
+        cuts("mcon", x0 + 85, middle - 85, x1 - 85, middle + 85, 170, 190)
+    else:
+        middle = (x0 + x1) // 2
+        cuts("licon", middle - 85, y0 + 100, middle + 85, y1 - 100, 170, 170)
+        box("li", middle - 85, y0 - reach, middle + 85, y1 + reach, net)
+        cuts("mcon", middle - 85, y0 + 85, middle + 85, y1 - 85, 170, 190)
+    if kind == "ntap":
+        box("nwell", x0 - 730, y0 - 730, x1 + 730, y1 + 730)
+
+
+def bar(net, low, high, straps):
+    """met2 across the cell over supply straps, each given as (x0, y0, x1, y1), with via1 to them at pitch"""
+    box("met2", CELL_LEFT, low, CELL_RIGHT, high, net)
+    for x0, y0, x1, y1 in straps:
+        require(low <= y0 and high >= y1, f"a {net} bar misses its strap")
+        middle = (y0 + y1) // 2
+        cuts("via1", x0 + 100, middle - 75, x1 - 100, middle + 75, 150, 450)
+    for bus_net, x0, x1 in BUSES:
+        if bus_net == net:
+            cuts("via2", x0 + 100, low + 100, x1 - 100, high - 100, 200, 300)
+
+
+# resistors
+
+HEAD_LENGTH = 2080  # res_high_po contact head
+BODY_PITCH = 1500
+
+
+def resistor_bar(x, y, body, left, right):
+    """one res_high_po segment of 0.35 um along x; returns the met1 spans of its two heads"""
+    end = x + 2 * HEAD_LENGTH + body
+    box("poly", x, y - 175, end, y + 175)
+    box("poly_resistor", x + HEAD_LENGTH, y - 175, x + HEAD_LENGTH + body, y + 175)
+    box("npc", x - 95, y - 270, end + 95, y + 270)
+    heads = []
+    for start, inset, net in ((x, 80, left), (end - HEAD_LENGTH, 0, right)):
+        box("licon", start + inset, y - 95, start + HEAD_LENGTH - 80 + inset, y + 95)
+        box("li", start - 80 + inset, y - 175, start + HEAD_LENGTH + inset, y + 175, net)
+        cuts("mcon", start + 40, y - 85, start + HEAD_LENGTH - 40, y + 85, 170, 190)
+        box("met1", start - 5, y - 160, start + HEAD_LENGTH + 5, y + 160, net)
+        heads.append((start - 5, start + HEAD_LENGTH + 5))
+    return heads
+
+
+# channels
+
+def channel(name, terminals, tracks, reach=(), wide={}):
+    """met2 stubs from row contacts to their nets' met1 tracks; reach lists (net, x) that a track must also span,
+    and wide gives the width of a track that carries the output current"""
+    spans = {}
+    for x, y, net in sorted(terminals):
+        require(net in tracks, f"{name}: {net} has no track")
+        level = tracks[net]
+        box("met2", x - 130, min(y, level) - 160, x + 130, max(y, level) + 160, net)
+        # stubs of one net from facing rows that nearly line up share one via
+        near = [other for other in spans.get(net, []) if x - other < 400]
+        if near:
+            box("met2", near[-1] - 130, level - 160, x + 130, level + 160, net)
+        else:
+            box("via1", x - 75, level - 75, x + 75, level + 75)
+            box("met1", x - 130, level - 160, x + 130, level + 160, net)
+        spans.setdefault(net, []).append(x)
+    for net, x in reach:
+        spans.setdefault(net, []).append(x)
+    for net, xs in spans.items():
+        half = wide.get(net, TRACK) // 2
+        box("met1", min(xs) - 200, tracks[net] - half, max(xs) + 200, tracks[net] + half, net)
+    require(set(tracks) == set(spans), f"{name}: tracks without contacts {sorted(set(tracks) - set(spans))}")
+
+
+def riser(net, x, levels):
+    """met3 between tracks of one net in several channels"""
+    for y in levels:
+        via_stack(x, y, net)
+    box("met3", x - RISER // 2, min(levels) - 185, x + RISER // 2, max(levels) + 185, net)
+
+
+def port(net, x, level, edge, width=RISER, height=TRACK):
+    """met3 from a track to the cell's edge, with its pin and label there"""
+    if width == RISER:
+        via_stack(x, level, net)
+    else:
+        half = width // 2
+        cuts("via1", x - half + 100, level - height // 2 + 55, x + half - 100, level + height // 2 - 55, 150, 170)
+        box("met2", x - half, level - height // 2, x + half, level + height // 2, net)
+        cuts("via2", x - half + 100, level - height // 2 + 85, x + half - 100, level + height // 2 - 85, 200, 200)
+    reach = 185 if width == RISER else height // 2
+    box("met3", x - width // 2, min(level, edge) - (reach if edge > level else 0), x + width // 2,
+        max(level, edge) + (reach if edge < level else 0), net)
+    label(net, x - width // 2, x + width // 2, edge)
+
+
+def label(net, x0, x1, edge):
+    inside = edge + (1000 if edge == 0 else -1000)
+    box("met3_pin", x0, min(edge, inside), x1, max(edge, inside))
+    CELL.add(gdstk.Label(net, ((x0 + x1) / 2000, (edge + inside) / 2000), layer=LAYER["met3_label"][0], texttype=LAYER["met3_label"][1]))
+
+
+def shield(net, levels, span, ties, ring):
+    """supply tracks, tied by met2 to the channel side of a ring of that supply"""
+    edge = ring.side(ring.top)
+    for y in levels:
+        box("met1", span[0] - 200, y - TRACK // 2, span[1] + 200, y + TRACK // 2, net)
+    for x in ties:
+        for y in levels + [(edge[0] + edge[1]) // 2]:
+            box("via1", x - 75, y - 75, x + 75, y + 75)
+            box("met1", x - 130, y - 160, x + 130, y + 160, net)
+        low, high = min(levels + [edge[0]]), max(levels + [edge[1]])
+        box("met2", x - 130, low - 160, x + 130, high + 160, net)
+
+
+# checks
+
+def crossings():
+    """pairs of shapes of different nets on one layer that touch or lie closer than the layer allows"""
+    found = []
+    for layer, shapes in SHAPES.items():
+        space = SPACING[layer]
+        shapes = sorted(shapes)
+        for index, (x0, y0, x1, y1, net) in enumerate(shapes):
+            for other in shapes[index + 1:]:
+                if other[0] >= x1 + space:
+                    break
+                if other[4] != net and other[1] < y1 + space and y0 < other[3] + space:
+                    found.append((layer, (x0, y0, x1, y1, net), other))
+    return found
+
+
+def level(channel_bottom, index):
+    """middle of track index of a channel whose lower ring ends at channel_bottom"""
+    return channel_bottom + 200 + TRACK // 2 + index * PITCH
+
+
+# comparator band: nmos row, channel, pmos row; the signal runs from the input pair at the left of the latch to
+# the buffers at its right, where decision rises to the driver band
+COMPARATOR_LEFT = 2000
+COMPARATOR_NMOS = 12000  # diffusion edge of the nmos row, above the vss bar along the cell's bottom
+COMPARATOR_TRACKS = 12
+COMPARATOR_CHANNEL = COMPARATOR_NMOS + HEAD[1] + CHANNEL_GAP + TAP
+COMPARATOR_PMOS = level(COMPARATOR_CHANNEL, COMPARATOR_TRACKS - 1) + TRACK // 2 + 200 + TAP + CHANNEL_GAP + HEAD[1]
+
+
+FOLD_SPAN = (23300, 96870)
+SHIELD_TIES = (23300, 72000)  # free of stubs: left of the fold's first drain, and over the pair's right dummy
+
+
+def comparator():
+    n, p = COMPARATOR_NMOS, COMPARATOR_PMOS
+
+    def nmos(name, x, width, length, strips, gates):
+        return Row(name, x, n, 1, "vss", width, length, strips.split(), gates.split())
+
+    def pmos(name, x, width, length, strips, gates):
+        return Row(name, x, p, -1, "vdd", width, length, strips.split(), gates.split())
+
+    x = COMPARATOR_LEFT
+    # pmos of the signal path, from the left
+    # ibias mirror: mbias and mtailref 8/3, single fingers as the schematic draws them, with island dummies
+    ibias_left = pmos("ibias_dummy_left", x, 8000, 3000, "vdd vdd", "dummy")
+    ibias_mirror = pmos("ibias_mirror", ibias_left.right + DUMMY_GAP, 8000, 3000, "ibias vdd nbias", "ibias ibias")
+    ibias_right = pmos("ibias_dummy_right", ibias_mirror.right + DUMMY_GAP, 8000, 3000, "vdd vdd", "dummy")
+    # fold sources mfold1 (a) and mfold2 (b), 118/3 each as ten fingers of 11.8, by pairs of fingers around each
+    # drain in the order a b a b b a b a b a: centroids 1.34 um either side of the array's middle, the least that
+    # five pairs each allow in one row; dummies at both ends
+    order = "fold1 fold2 fold1 fold2 fold2 fold1 fold2 fold1 fold2 fold1".split()
+    fold = pmos("fold_sources", ibias_right.right + GAP, 11800, 3000,
+                "vdd vdd " + " ".join(f"{drain} vdd" for drain in order) + " vdd", "dummy " + "ibias " * 20 + "dummy")
+    # cascodes mcas1 and mcas2, 5/0.5 as two fingers of 2.5 with the latch node in the middle, past the fold's end
+    cascode1 = pmos("mcas1", fold.right + GAP, 2500, 500, "fold1 latchb fold1", "cbias cbias")
+    cascode2 = pmos("mcas2", cascode1.right + GAP, 2500, 500, "fold2 latcha fold2", "cbias cbias")
+
+    # nmos, from the left
+    # nbias mirror: mnbias and mcassink 3/2, single fingers as the schematic draws them, since a narrower finger
+    # shifts the threshold and with it the tail's 15 to 1; each ends on its drain, so the dummies stand on islands
+    nbias_left = nmos("nbias_dummy_left", x, 3000, 2000, "vss vss", "dummy")
+    nbias_mirror = nmos("nbias_mirror", nbias_left.right + DUMMY_GAP, 3000, 2000, "nbias vss cbias", "nbias nbias")
+    nbias_right = nmos("nbias_dummy_right", nbias_mirror.right + DUMMY_GAP, 3000, 2000, "vss vss", "dummy")
+    # input pair min1 (a) and min2 (b), 36/3 each as four fingers of 9 in the order a b b a by pairs of fingers,
+    # both centroids at the array's middle, half a finger right of the fold array's so that their drain contacts
+    # fall between the fold's; its sources are on tail, so its dummies stand on islands of their own
+    pair = nmos("input_pair", (fold.x + fold.right) // 2 // 10 * 10 - 13530 + 1670, 9000, 3000,
+                "tail fold1 tail fold2 tail fold2 tail fold1 tail", "sense sense vout vout vout vout sense sense")
+    pair_left = nmos("pair_dummy_left", pair.x - DUMMY_GAP - 3680, 9000, 3000, "vss vss", "dummy")
+    pair_right = nmos("pair_dummy_right", pair.right + DUMMY_GAP, 9000, 3000, "vss vss", "dummy")
+    # mtailon, 20/0.5 as four fingers of 5, its drains on the pair's tail, and mtail, 45/2 as five fingers of 9,
+    # left of it
+    tail_switch = nmos("mtailon", pair_left.x - GAP - 3700, 5000, 500, "tailswitch tail tailswitch tail tailswitch", "awake awake awake awake")
+    tail = nmos("mtail", tail_switch.x - GAP - 12040, 9000, 2000, "vss tailswitch vss tailswitch vss tailswitch", "nbias nbias nbias nbias nbias")
+    # latch units, 0.42/0.5: loada (a) 3, mona (n) 9, loadb (b) 3, moffb (f) 2, by pairs of fingers around each
+    # drain: n n, a n, f b, n a, n n, b f, n a, n n, b. the units that set voff, a and f, have centroids 0.14 um
+    # apart; mona and loadb, which set von, 2.3 um. latchb carries an odd number of units, so the strip ends on a
+    # latchb drain at the right and its dummy there stands on an island, under mcas1
+    latch = Strip("latch", cascode1.x + 1160 - 15460, n, 420, 500,
+                  "vss vss latcha vss latcha vss latchb vss latcha vss latcha vss latchb vss latcha vss latcha vss latchb".split(),
+                  "dummy latchb latchb latcha latchb latcha latchb latchb latcha latchb latchb latchb latcha latchb latcha latchb latchb latchb".split(),
+                  "latcha", "latchb")
+    latch_right = nmos("latch_dummy_right", latch.right + DUMMY_GAP, 420, 500, "vss vss", "dummy")
+    # shifter pull-downs mshiftna and mshiftnb, 2/0.5, single fingers as the schematic draws them, since two
+    # fingers of 1 pull down weaker at ss_cold; sharing vss, their drains end the pair, so the dummies stand on islands
+    shifter_left_sink = nmos("shifter_dummy_left_nmos", latch_right.right + GAP, 2000, 500, "vss vss", "dummy")
+    shifter = nmos("shifter_nmos", shifter_left_sink.right + DUMMY_GAP, 2000, 500, "shifta vss shiftb", "latcha latchb")
+    shifter_right_sink = nmos("shifter_dummy_right_nmos", shifter.right + DUMMY_GAP, 2000, 500, "vss vss", "dummy")
+    # mshiftreset, 1/0.5, on shiftb beside the shifter
+    reset = nmos("mshiftreset", shifter_right_sink.right + GAP, 1000, 500, "shiftb vss", "asleep")
+
+    # shifter pull-ups mshiftpa and mshiftpb, 0.42/1, over the shifter's nmos: too narrow to split, so their drains
+    # end the pair and the dummies stand on islands
+    shifter_left = pmos("shifter_dummy_left_pmos", cascode2.right + GAP, 420, 1000, "vdd vdd", "dummy")
+    shifter_pull = pmos("shifter_pmos", shifter_left.right + DUMMY_GAP, 420, 1000, "shifta vdd shiftb", "shiftb shifta")
+    shifter_right = pmos("shifter_dummy_right_pmos", shifter_pull.right + DUMMY_GAP, 420, 1000, "vdd vdd", "dummy")
+
+    # buffers, single fingers: mbufn1 1/0.5 under mbufp1 2/0.5, then mbufn2 2/0.5 under mbufp2 4/0.5, clear of the
+    # shifter's pmos dummy
+    buffer1 = nmos("mbufn1", max(reset.right, shifter_right.right) + GAP, 1000, 500, "vss outb", "shiftb")
+    buffer1_pull = pmos("mbufp1", buffer1.x, 2000, 500, "vdd outb", "shiftb")
+    buffer = nmos("mbufn2", buffer1.right + GAP, 2000, 500, "vss decision", "outb")
+    buffer_pull = pmos("mbufp2", buffer.x, 4000, 500, "vdd decision", "outb")
+    # wake inverters mwaken 0.42/2 and mawaken 0.42/0.5 under mwakep 0.42/2 and mawakep 1/0.5
+    wake = nmos("mwaken", buffer.right + GAP, 420, 2000, "asleep vss", "sense")
+    awake = nmos("mawaken", wake.right + GAP, 420, 500, "vss awake", "asleep")
+    wake_pull = pmos("mwakep", wake.x, 420, 2000, "asleep vdd", "sense")
+    awake_pull = pmos("mawakep", awake.x, 1000, 500, "vdd awake", "asleep")
+    # cascode bias mcasref 0.9/2 and mcasoff 1/0.5, awake beside mawakep
+    cascode_off = pmos("mcasoff", awake_pull.right + GAP, 1000, 500, "vdd cbias", "awake")
+    cascode_reference = pmos("mcasref", cascode_off.right + GAP, 900, 2000, "cbias vdd", "cbias")
+
+    nmos_rows = [nbias_left, nbias_mirror, nbias_right, tail, tail_switch, pair_left, pair, pair_right, latch, latch_right, shifter_left_sink, shifter, shifter_right_sink, reset, buffer1, buffer, wake, awake]
+    pmos_rows = [ibias_left, ibias_mirror, ibias_right, cascode_reference, cascode_off, fold, cascode1, cascode2, shifter_left, shifter_pull,
+                 shifter_right, buffer1_pull, buffer_pull, wake_pull, awake_pull]
+    right = max(row.right for row in nmos_rows + pmos_rows) + GAP
+    lower = Ring("comparator_nmos", "nfet", nmos_rows, left=x - GAP, right=right).draw()
+    upper = Ring("comparator_pmos", "pfet", pmos_rows, left=x - GAP, right=right).draw()
+
+    # tracks from the nmos side up: nets of the nmos row low, of the pmos row high, and where a contact of one
+    # row faces one of the other, the nmos net below
+    track = {
+        "tailswitch": 0, "latcha": 0, "asleep": 0,
+        "nbias": 1, "tail": 1, "latchb": 1, "outb": 1,
+        "vout": 2, "shiftb": 2, "decision": 2,
+        "shifta": 3,
+        "sense": 4,
+        "fold1": 6, "fold2": 7,
+        "ibias": 9, "cbias": 10, "awake": 11,
+    }
+    track = {net: level(COMPARATOR_CHANNEL, index) for net, index in track.items()}
+    # fold1 and fold2 span the same length between vdd shields, and the upper shield keeps ibias off fold2
+    fold_ends = [("fold1", FOLD_SPAN[0]), ("fold1", FOLD_SPAN[1]), ("fold2", FOLD_SPAN[0]), ("fold2", FOLD_SPAN[1])]
+    channel("comparator", lower.terminals() + upper.terminals(), track, fold_ends + [("ibias", IBIAS_PORT), ("sense", SENSE_RISER)])
+    shield("vdd", [level(COMPARATOR_CHANNEL, 5), level(COMPARATOR_CHANNEL, 8)], FOLD_SPAN, SHIELD_TIES, upper)
+    return lower, upper, track
+
+
+# between the bands: the comparator's pmos strap, an n-well guard tied to vdd that takes the carriers the driver's
+# ac-node junctions inject, then the driver's substrate strap
+COMPARATOR_STRAP = COMPARATOR_PMOS + 14750 + SUPPLY_GAP  # inner edge of the comparator pmos ring's vdd strap
+GUARD_TAP = COMPARATOR_STRAP + TAP + 400 + 2000 + 730  # the comparator's n-well, 2 um of substrate, the guard's
+DRIVER_STRAP = GUARD_TAP + TAP + 730 + 1000  # the guard's n-well, then 1 um to the driver's substrate strap
+DRIVER_DEPTH = 10000 + SUPPLY_GAP  # moutn and moutp are 10 um fingers
+DRIVER_NMOS = DRIVER_STRAP + TAP + DRIVER_DEPTH
+DRIVER_CHANNEL = DRIVER_NMOS + HEAD[1] + CHANNEL_GAP + TAP
+DRIVER_TRACKS = 15
+DRIVER_PMOS = level(DRIVER_CHANNEL, DRIVER_TRACKS - 1) + TRACK // 2 + 200 + TAP + CHANNEL_GAP + HEAD[1]
+DRIVER_LEFT = COMPARATOR_LEFT
+LOGIC_LEFT = 82160
+
+
+def driver():
+    n, p = DRIVER_NMOS, DRIVER_PMOS
+
+    def nmos(name, x, width, length, strips, gates, each=False):
+        return Row(name, x, n, 1, "vss", width, length, strips.split(), gates.split(), each)
+
+    def pmos(name, x, width, length, strips, gates, each=False):
+        return Row(name, x, p, -1, "vdd", width, length, strips.split(), gates.split(), each)
+
+    # pmos on the ac nodes: the p+ of sense and other rises a diode drop above vdd in cold start, so these four sit
+    # in an n-well of their own inside a substrate ring, apart from moutp
+    # the well stands back from the channel by its substrate ring, so that ring's side lines up with the main ring's
+    x, line = DRIVER_LEFT, p + 400 + 600 + TAP
+
+    def ac_pmos(name, x, width, length, strips, gates):
+        return Row(name, x, line, -1, "vdd", width, length, strips.split(), gates.split())
+
+    # mreference and msense, 4/1, the common-gate comparison of sense with the rail
+    reference = ac_pmos("guard_mreference", x, 4000, 1000, "vdd bias", "bias")
+    sense_compare = ac_pmos("guard_msense", reference.right + GAP, 4000, 1000, "sense detect", "bias")
+    # menable_charge 1/0.5, charges enable from sense
+    enable_charge = ac_pmos("guard_menable_charge", sense_compare.right + GAP, 1000, 500, "sense enable", "ready")
+    # mpassp 4/0.5, the passive gate path from other
+    pass_pull = ac_pmos("mpassp", enable_charge.right + GAP, 4000, 500, "other gate", "ready")
+    ac_rows = [reference, sense_compare, enable_charge, pass_pull]
+    ac_ring = Ring("ac_pmos", "pfet", ac_rows).draw()
+    ring_left, ring_low, ring_right, ring_high = ac_ring.outer
+    substrate = (ring_left - 400 - 600 - TAP, ring_low - 400 - 600 - TAP, ring_right + 400 + 600 + TAP, ring_high + 400 + 600 + TAP)
+
+    # output stage: moutp 300/0.5 as thirty fingers of 10 and moutn 60/0.5 as six under its right end, a gate
+    # contact on every finger; the guard's resistors fill the nmos row left of moutn
+    x = substrate[2] + 1540 + 400 + TAP + GAP
+    output_pull = pmos("moutp", x, 10000, 500, "vdd gate " * 15 + "vdd", "pg " * 30, each=True)
+    resistor_right = DRIVER_LEFT + 2 * HEAD_LENGTH + 25000
+    output_sink = nmos("moutn", resistor_right + GAP + TAP + 1000 + GAP, 10000, 500, "vss gate " * 3 + "vss", "ng " * 6, each=True)
+
+    # guard beside the output stage: mguard 100/0.5 as ten fingers of 10 on gate; mreadyp 1/0.5 and moffbias and
+    # moffdetect 1/0.5, which idle the comparison once ready; mpassn, mswing_enable and mswing 2/0.5 sharing other
+    # and their series node; mreadyn and menable_clear 0.42/0.5; mleg and mtail 1/0.5
+    guard_pull = pmos("guard_mguard", output_pull.right + GAP, 10000, 500, "vdd gate " * 5 + "vdd", "detect " * 10)
+    guard_ready = pmos("guard_mreadyp", guard_pull.right + GAP, 1000, 500, "guard_readyb vdd", "ready")
+    guard_idle = pmos("guard_moff", guard_ready.right + GAP, 1000, 500, "bias vdd detect", "guard_readyb guard_readyb")
+    swing = nmos("passive_nmos", output_sink.right + GAP, 2000, 500, "gate other - swing", "readyb enable sense")
+    guard_ready_sink = nmos("guard_ready_nmos", swing.right + GAP, 420, 500, "guard_readyb vss enable", "ready ready")
+    guard_leg = nmos("guard_leg_nmos", guard_ready_sink.right + GAP, 1000, 500, "leg vss guard_tail", "guard_readyb guard_readyb")
+
+    # pull-down chain from the output stage toward the on latch: mnd3p 25/0.5 as four fingers of 6.25 over mnd3n
+    # 10/0.5 as two of 5, mnd2p 8/0.5 and mnd2n 3/0.5, mnd1p 2.5/0.5 and mnd1n 1/0.5, then the nand of
+    # on and en, mndrvp and mndrvp2 2/0.5 over mndrvn and mndrvn2 2/0.5
+    x = LOGIC_LEFT
+    down3 = pmos("mnd3p", x, 6250, 500, "vdd ng vdd ng vdd", "nd2 nd2 nd2 nd2", each=True)
+    sink3 = nmos("mnd3n", x, 5000, 500, "vss ng vss", "nd2 nd2", each=True)
+    down2 = pmos("mnd2p", down3.right + GAP, 8000, 500, "vdd nd2", "nd1")
+    sink2 = nmos("mnd2n", down2.x, 3000, 500, "vss nd2", "nd1")
+    down1 = pmos("mnd1p", down2.right + GAP, 2500, 500, "vdd nd1", "nd0")
+    sink1 = nmos("mnd1n", down1.x, 1000, 500, "vss nd1", "nd0")
+    down0 = pmos("mndrvp", down1.right + GAP, 2000, 500, "vdd nd0 vdd", "on en")
+    sink0 = nmos("mndrvn", down0.x, 2000, 500, "nd0 - vss", "on en")
+
+    # enables: mreadyp, menp1, menp2 1/0.5 over mreadyn, menn1, menn2 0.42/0.5
+    enable = pmos("enable_pmos", down0.right + GAP, 1000, 500, "readyb vdd - en", "ready hold readyb")
+    enable_sink = nmos("enable_nmos", enable.x, 420, 500, "readyb vss en vss", "ready hold readyb")
+
+    # pull-up chain beside the on latch: mpd2p 30/0.5 as four fingers of 7.5 over mpd2n 24/0.5 as four of 6,
+    # mpd1p 12/0.5 as two of 6 and mpd1n 4/0.5, then the gate of hold, onb and ready: mpdrvp3 and mpdrvp2
+    # 4/0.5 over mpdrvn3 and mpdrvn2 4/0.5 with their hold and onb contacts in line, then mpdrvp1 2/0.5
+    up2 = pmos("mpd2p", enable.right + GAP, 7500, 500, "vdd pg vdd pg vdd", "pd1 pd1 pd1 pd1", each=True)
+    lift2 = nmos("mpd2n", up2.x, 6000, 500, "vss pg vss pg vss", "pd1 pd1 pd1 pd1", each=True)
+    up1 = pmos("mpd1p", up2.right + GAP, 6000, 500, "vdd pd1 vdd", "pd0 pd0")
+    lift1 = nmos("mpd1n", up1.x, 4000, 500, "vss pd1", "pd0")
+    lift0 = nmos("mpdrvn", up1.right + GAP, 4000, 500, "pdx vss pdx pd0", "hold onb ready")
+    up0 = pmos("mpdrvp", lift0.x, 4000, 500, "vdd - pd0", "hold onb")
+    up0_ready = pmos("mpdrvp1", up0.right + GAP, 2000, 500, "pd0 vdd", "ready")
+
+    # on latch: monp1, monp2, monp3 3/0.5 over monn1, monn2, monn3 2/0.5, its decision contacts under the riser
+    # from the comparator, and the inverters moninvp 2.5/0.5 over moninvn 1/0.5
+    on_pull = pmos("on_latch_pmos", up0_ready.right + GAP, 3000, 500, "vdd onb - vdd", "decision arm on")
+    on_sink = nmos("on_latch_nmos", on_pull.x, 2000, 500, "onb onx vss onx", "decision arm on")
+    on_invert = pmos("moninvp", on_pull.right + GAP, 2500, 500, "on vdd", "onb")
+    on_invert_sink = nmos("moninvn", on_invert.x, 1000, 500, "on vss", "onb")
+
+    # arm latch: mlaten, marmn3, marmn2, marmn1, marminvn 0.42/0.5 on one diffusion; over them marmp3, marmp2,
+    # marmp1 1/0.5 with their gate contacts in line, then mlatep and marminvp 1/0.5
+    arm_sink = nmos("arm_latch_nmos", on_invert.right + GAP, 420, 500, "onlate vss - armb vss arm",
+                    "on onlate arm sensel armb")
+    arm_pull = pmos("arm_latch_pmos", arm_sink.x + 840, 1000, 500, "army armb army vdd", "onlate arm sensel")
+    arm_invert = pmos("arm_inverter_pmos", arm_pull.right + GAP, 1000, 500, "onlate vdd arm", "on armb")
+
+    # re-arm detector msensep over msensen, 0.42/2
+    sense_pull = pmos("msensep", arm_invert.right + GAP, 420, 2000, "vdd sensel", "sense")
+    sense_sink = nmos("msensen", sense_pull.x, 420, 2000, "vss sensel", "sense")
+    pmos_rows = [output_pull, guard_pull, guard_ready, guard_idle, down3, down2, down1, down0, enable, up2, up1, up0,
+                 up0_ready, on_pull, on_invert, arm_invert, arm_pull, sense_pull]
+    nmos_rows = [output_sink, swing, guard_ready_sink, guard_leg, sink3, sink2, sink1, sink0, enable_sink, lift2, lift1,
+                 lift0, on_sink, on_invert_sink, arm_sink, sense_sink]
+    right = max(row.right for row in pmos_rows + nmos_rows) + GAP
+    upper = Ring("driver_pmos", "pfet", pmos_rows, depth=DRIVER_DEPTH, right=right).draw()
+    lower = Ring("driver_nmos", "nfet", nmos_rows, depth=DRIVER_DEPTH, right=right).draw()
+
+    # substrate ring around the ac well
+    left, low, right_edge, high = substrate
+    for side in ((left, low, right_edge, low + TAP), (left, high - TAP, right_edge, high),
+                 (left, low + TAP, left + TAP, high - TAP), (right_edge - TAP, low + TAP, right_edge, high - TAP)):
+        tap_line("ptap", "vss", *side, reach=TAP if side[2] - side[0] == TAP else 0)
+
+    # resistors: rreference 100 um as four segments of 25, rload 50 um as two, rswing 10 um, each segment's
+    # heads joined in met1 to the next; the ends rise in met2 from the left heads, 400 apart
+    x = DRIVER_LEFT
+    inner_low = lower.strap()[1]
+    first = inner_low + 1300
+    chains = [("bias", "leg", 4, 25000), ("detect", "guard_tail", 2, 25000), ("gate", "swing", 1, 10000)]
+    index, ends, terminals = 0, [], []
+    for start, finish, segments, body in chains:
+        heads = []
+        for segment in range(segments):
+            left_net = start if segment == 0 else f"{start}_joint{segment}"
+            right_net = finish if segment == segments - 1 else f"{start}_joint{segment + 1}"
+            if segment % 2:
+                left_net, right_net = right_net, left_net
+            heads.append(resistor_bar(x, first + index * BODY_PITCH, body, left_net, right_net))
+            index += 1
+        for segment in range(segments - 1):
+            side = 1 if segment % 2 == 0 else 0
+            x0, x1 = heads[segment][side]
+            box("met1", x0, first + (index - segments + segment) * BODY_PITCH, x1,
+                first + (index - segments + segment + 1) * BODY_PITCH, f"{start}_joint{segment + 1}")
+        last = index - 1
+        ends.append((start, x, first + (index - segments) * BODY_PITCH))
+        side = 0 if segments % 2 == 0 else 1
+        ends.append((finish, heads[-1][side][0] + 5, first + last * BODY_PITCH))
+    offset = 200
+    for net, head, y in ends:
+        if head == x:
+            stub_x = x + offset
+            offset += 400
+        else:
+            stub_x = head + 1000
+        box("via1", stub_x - 75, y - 75, stub_x + 75, y + 75)
+        box("met2", stub_x - 130, y - 160, stub_x + 130, y + 160, net)
+        terminals.append((stub_x, y, net))
+    resistor_left, resistor_top = x - GAP, lower.y(lower.top)
+    box("rpm", x - 200, first - 635, resistor_right + 200, first + (index - 1) * BODY_PITCH + 635)
+    box("pplus", resistor_left - TAP - 125, inner_low - TAP - 125, resistor_right + GAP + TAP + 125, resistor_top + TAP + 125)
+    for side in ((resistor_left - TAP, inner_low - TAP, resistor_right + GAP + TAP, inner_low),
+                 (resistor_left - TAP, resistor_top, resistor_right + GAP + TAP, resistor_top + TAP),
+                 (resistor_left - TAP, inner_low, resistor_left, resistor_top),
+                 (resistor_right + GAP, inner_low, resistor_right + GAP + TAP, resistor_top)):
+        tap_line("ptap", "vss", *side, reach=TAP if side[2] - side[0] == TAP else 0)
+    resistor_strap = (resistor_left - TAP, inner_low - TAP, resistor_right + GAP + TAP, inner_low)
+    return ac_ring, upper, lower, terminals, substrate, resistor_strap
+
+
+def driver_channel(terminals):
+    # tracks from the nmos side up, the nmos net below wherever contacts of both rows face each other; gate is wide
+    # and has the levels on either side of it to itself; the level of decision lies under its riser
+    track = {
+        "leg": 0, "nd2": 0, "nd0": 0, "hold": 0, "decision": 0, "arm": 0,
+        "guard_tail": 1, "nd1": 1, "on": 1,
+        "sense": 2,
+        "ready": 3, "onx": 3, "armb": 3,
+        "enable": 4, "en": 4, "pd1": 4, "pdx": 4, "sensel": 4,
+        "other": 5, "guard_readyb": 5, "pd0": 5, "onlate": 5,
+        "swing": 6, "onb": 6, "army": 6,
+        "ng": 7, "readyb": 8, "detect": 9, "gate": 11, "bias": 13, "pg": 14,
+    }
+    track = {net: level(DRIVER_CHANNEL, index) for net, index in track.items()}
+    reach = [("gate", GATE_PORT), ("ready", READY_PORT), ("other", OTHER_PORT), ("hold", HOLD_PORT),
+             ("sense", SENSE_RISER)]
+    channel("driver", terminals, track, reach, wide={"gate": GATE_WIDTH})
+    return track
+
+
+# supplies: met3 buses up both sides, met2 bars across over every supply strap
+CELL_LEFT, CELL_RIGHT = -1000, 126000
+BUSES = [("vss", CELL_LEFT, CELL_LEFT + BUS), ("vdd", CELL_LEFT + BUS + 400, CELL_LEFT + 2 * BUS + 400),
+         ("vdd", CELL_RIGHT - 2 * BUS - 400, CELL_RIGHT - BUS - 400), ("vss", CELL_RIGHT - BUS, CELL_RIGHT)]
+
+
+def supplies(comparator_nmos, comparator_pmos, ac_ring, driver_pmos, driver_nmos, resistor_strap, substrate):
+    bottom = comparator_nmos.strap()
+    bar("vss", bottom[0] - 1400, bottom[1], [comparator_nmos.strap_box()])
+
+    # the n-well guard shares the comparator pmos's vdd bar
+    guard = (comparator_nmos.left - TAP, GUARD_TAP, CELL_RIGHT - 2 * BUS - 400, GUARD_TAP + TAP)
+    tap_line("ntap", "vdd", *guard)
+    low = comparator_pmos.strap()[0]
+    bar("vdd", low - 100, GUARD_TAP + TAP + 200, [comparator_pmos.strap_box(), guard])
+
+    strap = driver_nmos.strap()
+    bar("vss", strap[0] - 200, strap[1] + 1000, [driver_nmos.strap_box(), resistor_strap])
+    strap = driver_pmos.strap()
+    bar("vdd", strap[0] - 100, strap[1] + 1300, [driver_pmos.strap_box()])
+    top = strap[1] + 1500
+
+    # the ac well's strap and its substrate ring reach the left buses through via stacks
+    y0, y1 = ac_ring.strap()
+    for net, x0, x1 in BUSES[:2]:
+        for x in range(x0 + 500, x1 - 300, 800):
+            if net == "vdd":
+                via_stack(x, (y0 + y1) // 2, net)
+    for y in range(substrate[1] + 800, substrate[3] - 400, 800):
+        via_stack(substrate[0] + TAP // 2, y, "vss")
+
+    for net, x0, x1 in BUSES:
+        box("met3", x0, 0, x1, top, net)
+        label(net, x0, x1, 0)
+    return top
+
+
+# ports and risers, each where no stub passes its via stack
+IBIAS_PORT = 7200
+SENSE_PORT = 44670  # on the stub of the pair's first sense contact
+VOUT_PORT = 54690  # on the stub of min2's contact
+SENSE_RISER = 56000
+DECISION_RISER = 108010  # on the stubs of the buffer's output and the on latch's input
+GATE_PORT = 12500  # over the substrate ring between the ac well and moutp, clear of stubs
+GATE_WIDTH = 1000  # gate carries the output stage's tens of mA
+READY_PORT = 6100  # over the ac well, between its stubs
+OTHER_PORT = 8040
+HOLD_PORT = 95800
+
+
+def draw():
+    """the whole core into CELL; returns its top edge"""
+    lower, upper, track = comparator()
+    ac_ring, driver_pmos, driver_nmos, resistor_terminals, substrate, resistor_strap = driver()
+    driver_track = driver_channel(ac_ring.terminals() + driver_pmos.terminals() + driver_nmos.terminals() + resistor_terminals)
+    top = supplies(lower, upper, ac_ring, driver_pmos, driver_nmos, resistor_strap, substrate)
+
+    # ports: the comparator's inputs at the bottom, the driver's at the top
+    port("ibias", IBIAS_PORT, track["ibias"], 0)
+    port("sense", SENSE_PORT, track["sense"], 0)
+    port("vout", VOUT_PORT, track["vout"], 0)
+    port("gate", GATE_PORT, driver_track["gate"], top, width=2000, height=GATE_WIDTH)
+    port("ready", READY_PORT, driver_track["ready"], top)
+    port("other", OTHER_PORT, driver_track["other"], top)
+    port("hold", HOLD_PORT, driver_track["hold"], top)
+    riser("sense", SENSE_RISER, [track["sense"], driver_track["sense"]])
+    riser("decision", DECISION_RISER, [track["decision"], driver_track["decision"]])
+    box("thick_oxide", CELL_LEFT, 0, CELL_RIGHT, top)
+    return top
 
 
 def main():
     parser = argparse.ArgumentParser(description="draws the core of the active diode")
     parser.add_argument("out", nargs="?", default=ROOT / "build/gds" / f"{TOP}.gds", type=Path)
-    parser.add_argument("--cells", default=ROOT / "cells", type=Path)
     args = parser.parse_args()
 
-    design = Design(args.cells)
-    rings(design)
-    top = gdstk.Cell(TOP)
-    route(top, design, FLOORPLAN, ORDERS)
-    require(not design.unplaced(), f"not drawn: {' '.join(design.unplaced())}")
-
-    # thick oxide over everything, since every device is a 5 v one
-    (x0, y0), (x1, y1) = top.bounding_box()
-    box(top, "thick_oxide", round(x0 * 200) * 5 - 1000, round(y0 * 200) * 5 - 1000, round(x1 * 200) * 5 + 1000, round(y1 * 200) * 5 + 1000)
+    draw()
+    found = crossings()
+    require(not found, f"metal of different nets too close: {found[:5]}")
+    require(not stray_dummies(DUMMIES), f"dummies off their supply: {stray_dummies(DUMMIES)}")
+    labels = {label.text for label in CELL.labels}
+    require(labels == set(PORTS), f"port labels {sorted(labels)}")
 
     library = gdstk.Library(TOP)
-    library.add(top, *top.dependencies(True))
+    library.add(CELL)
     args.out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(args.out)
+    (x0, y0), (x1, y1) = CELL.bounding_box()
     print(f"{args.out}: {(x1 - x0):.1f} x {(y1 - y0):.1f} um")
 
 
