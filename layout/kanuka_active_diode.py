@@ -577,16 +577,15 @@ def comparator():
     lower = Ring("comparator_nmos", "nfet", nmos_rows, left=x - GAP, right=right).draw()
     upper = Ring("comparator_pmos", "pfet", pmos_rows, left=x - GAP, right=right).draw()
 
-    # tracks from the nmos side up: nets of the nmos row low, of the pmos row high, and where a contact of one
-    # row faces one of the other, the nmos net below
+    # tracks from the nmos side up; where contacts of the two rows face each other, the nmos net lies lower
     track = {
-        "tailswitch": 0, "latcha": 0, "asleep": 0,
-        "nbias": 1, "tail": 1, "latchb": 1, "outb": 1,
-        "vout": 2, "shiftb": 2, "decision": 2,
+        "tailswitch": 0, "latcha": 0, "asleep": 0,  # nmos nets, next to their row
+        "nbias": 1, "tail": 1, "latchb": 1, "outb": 1,  # latchb under the cascode's drain, outb between buffers
+        "vout": 2, "shiftb": 2, "decision": 2,  # shiftb under shifta, which faces the reset and the buffers
         "shifta": 3,
-        "sense": 4,
-        "fold1": 6, "fold2": 7,
-        "ibias": 9, "cbias": 10, "awake": 11,
+        "sense": 4,  # the pair's gates, under the fold drains that face them
+        "fold1": 6, "fold2": 7,  # together between the vdd shields on 5 and 8
+        "ibias": 9, "cbias": 10, "awake": 11,  # pmos nets, next to their row
     }
     track = {net: level(COMPARATOR_CHANNEL, index) for net, index in track.items()}
     # fold1 and fold2 span the same length between vdd shields, and the upper shield keeps ibias off fold2
@@ -763,17 +762,18 @@ def driver():
 
 
 def driver_channel(terminals):
-    # tracks from the nmos side up, the nmos net below wherever contacts of both rows face each other; gate is wide
-    # and has the levels on either side of it to itself; the level of decision lies under its riser
+    # tracks from the nmos side up; where contacts of the two rows face each other, the nmos net lies lower
     track = {
-        "leg": 0, "nd2": 0, "nd0": 0, "hold": 0, "decision": 0, "arm": 0,
+        "leg": 0, "nd2": 0, "nd0": 0, "hold": 0, "decision": 0, "arm": 0,  # decision under its riser
         "guard_tail": 1, "nd1": 1, "on": 1,
         "sense": 2,
         "ready": 3, "onx": 3, "armb": 3,
         "enable": 4, "en": 4, "pd1": 4, "pdx": 4, "sensel": 4,
         "other": 5, "guard_readyb": 5, "pd0": 5, "onlate": 5,
         "swing": 6, "onb": 6, "army": 6,
-        "ng": 7, "readyb": 8, "detect": 9, "gate": 11, "bias": 13, "pg": 14,
+        "ng": 7, "readyb": 8, "detect": 9,
+        "gate": 11,  # wide, with 10 and 12 clear beside it
+        "bias": 13, "pg": 14,  # pg over gate, the drains of moutp facing its gates
     }
     track = {net: level(DRIVER_CHANNEL, index) for net, index in track.items()}
     reach = [("gate", GATE_PORT), ("ready", READY_PORT), ("other", OTHER_PORT), ("hold", HOLD_PORT),
