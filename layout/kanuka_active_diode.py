@@ -10,7 +10,7 @@ PORTS = "sense other vout vdd vss ibias ready hold gate".split()
 LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "poly_resistor": (66, 13),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "met3_label": (70, 5), "met3_pin": (70, 16),
+    "met1_label": (68, 5), "via2": (69, 44), "met3": (70, 20), "met3_label": (70, 5), "met3_pin": (70, 16),
     "nplus": (93, 44), "pplus": (94, 20), "npc": (95, 20), "rpm": (86, 20), "thick_oxide": (75, 20),
     "tip_implant": (125, 20),
 }
@@ -481,12 +481,12 @@ def level(channel_bottom, index):
 # the buffers at its right, where decision rises to the driver band
 COMPARATOR_LEFT = 2000
 COMPARATOR_NMOS = 12000  # diffusion edge of the nmos row, above the vss bar along the cell's bottom
-COMPARATOR_TRACKS = 12
+COMPARATOR_TRACKS = 13
 COMPARATOR_CHANNEL = COMPARATOR_NMOS + HEAD[1] + CHANNEL_GAP + TAP
 COMPARATOR_PMOS = level(COMPARATOR_CHANNEL, COMPARATOR_TRACKS - 1) + TRACK // 2 + 200 + TAP + CHANNEL_GAP + HEAD[1]
 
 
-FOLD_SPAN = (23300, 96870)
+FOLD_SPAN = (23300, 98950)
 SHIELD_TIES = (23300, 72000)  # free of stubs: left of the fold's first drain, and over the pair's right dummy
 
 
@@ -511,8 +511,11 @@ def comparator():
     order = "fold1 fold2 fold1 fold2 fold2 fold1 fold2 fold1 fold2 fold1".split()
     fold = pmos("fold_sources", ibias_right.right + GAP, 11800, 3000,
                 "vdd vdd " + " ".join(f"{drain} vdd" for drain in order) + " vdd", "dummy " + "ibias " * 20 + "dummy")
+    # keeper of the shifter's side a, mlimita 1/1 on ibias: side a only restores shifta after a turn-off, so keepa
+    # may run past the cascodes
+    limit_a = pmos("mlimita", fold.right + GAP, 1000, 1000, "vdd keepa", "ibias")
     # cascodes mcas1 and mcas2, 5/0.5 as two fingers of 2.5 with the latch node in the middle, past the fold's end
-    cascode1 = pmos("mcas1", fold.right + GAP, 2500, 500, "fold1 latchb fold1", "cbias cbias")
+    cascode1 = pmos("mcas1", limit_a.right + GAP, 2500, 500, "fold1 latchb fold1", "cbias cbias")
     cascode2 = pmos("mcas2", cascode1.right + GAP, 2500, 500, "fold2 latcha fold2", "cbias cbias")
 
     # nmos, from the left
@@ -542,27 +545,31 @@ def comparator():
                   "latcha", "latchb")
     latch_right = nmos("latch_dummy_right", latch.right + DUMMY_GAP, 420, 500, "vss vss", "dummy")
     # shifter pull-downs mshiftna and mshiftnb, 2/0.5, single fingers as the schematic draws them, since two
-    # fingers of 1 pull down weaker at ss_cold; sharing vss, their drains end the pair, so the dummies stand on islands
+    # fingers of 1 pull down weaker at ss_cold; sharing vss, their drains end the pair, so the dummies stand on
+    # islands; beside the latch, whose nodes are the slowest of the turn-off
     shifter_left_sink = nmos("shifter_dummy_left_nmos", latch_right.right + GAP, 2000, 500, "vss vss", "dummy")
     shifter = nmos("shifter_nmos", shifter_left_sink.right + DUMMY_GAP, 2000, 500, "shifta vss shiftb", "latcha latchb")
     shifter_right_sink = nmos("shifter_dummy_right_nmos", shifter.right + DUMMY_GAP, 2000, 500, "vss vss", "dummy")
     # mshiftreset, 1/0.5, on shiftb beside the shifter
     reset = nmos("mshiftreset", shifter_right_sink.right + GAP, 1000, 500, "shiftb vss", "asleep")
 
-    # shifter pull-ups mshiftpa and mshiftpb, 0.42/1, over the shifter's nmos: too narrow to split, so their drains
-    # end the pair and the dummies stand on islands
+    # shifter pull-ups mshiftpa and mshiftpb 0.42/1 over the pull-downs, too narrow to split, each on an island of
+    # its own with island dummies outside the pair
     shifter_left = pmos("shifter_dummy_left_pmos", cascode2.right + GAP, 420, 1000, "vdd vdd", "dummy")
-    shifter_pull = pmos("shifter_pmos", shifter_left.right + DUMMY_GAP, 420, 1000, "shifta vdd shiftb", "shiftb shifta")
-    shifter_right = pmos("shifter_dummy_right_pmos", shifter_pull.right + DUMMY_GAP, 420, 1000, "vdd vdd", "dummy")
+    pull_a = pmos("mshiftpa", shifter_left.right + DUMMY_GAP, 420, 1000, "keepa shifta", "shiftb")
+    pull_b = pmos("mshiftpb", pull_a.right + DUMMY_GAP, 420, 1000, "shiftb keepb", "shifta")
+    shifter_right = pmos("shifter_dummy_right_pmos", pull_b.right + DUMMY_GAP, 420, 1000, "vdd vdd", "dummy")
 
-    # buffers, single fingers: mbufn1 1/0.5 under mbufp1 2/0.5, then mbufn2 2/0.5 under mbufp2 4/0.5, clear of the
-    # shifter's pmos dummy
+    # buffers, single fingers: mbufn1 1/0.5 under mbufp1 2/0.5, then mbufn2 3/0.5 under mbufp2 6/0.5, right of the
+    # shifter
     buffer1 = nmos("mbufn1", max(reset.right, shifter_right.right) + GAP, 1000, 500, "vss outb", "shiftb")
     buffer1_pull = pmos("mbufp1", buffer1.x, 2000, 500, "vdd outb", "shiftb")
-    buffer = nmos("mbufn2", buffer1.right + GAP, 2000, 500, "vss decision", "outb")
-    buffer_pull = pmos("mbufp2", buffer.x, 4000, 500, "vdd decision", "outb")
+    buffer = nmos("mbufn2", buffer1.right + GAP, 3000, 500, "vss decision", "outb")
+    buffer_pull = pmos("mbufp2", buffer.x, 6000, 500, "vdd decision", "outb")
+    # side b's keeper mlimitb 8/1 on ibias just past the buffers, which keep shiftb the shorter
+    limit_b = pmos("mlimitb", buffer_pull.right + GAP, 8000, 1000, "keepb vdd", "ibias")
     # wake inverters mwaken 0.42/2 and mawaken 0.42/0.5 under mwakep 0.42/2 and mawakep 1/0.5
-    wake = nmos("mwaken", buffer.right + GAP, 420, 2000, "asleep vss", "sense")
+    wake = nmos("mwaken", limit_b.right + GAP, 420, 2000, "asleep vss", "sense")
     awake = nmos("mawaken", wake.right + GAP, 420, 500, "vss awake", "asleep")
     wake_pull = pmos("mwakep", wake.x, 420, 2000, "asleep vdd", "sense")
     awake_pull = pmos("mawakep", awake.x, 1000, 500, "vdd awake", "asleep")
@@ -571,8 +578,8 @@ def comparator():
     cascode_reference = pmos("mcasref", cascode_off.right + GAP, 900, 2000, "cbias vdd", "cbias")
 
     nmos_rows = [nbias_left, nbias_mirror, nbias_right, tail, tail_switch, pair_left, pair, pair_right, latch, latch_right, shifter_left_sink, shifter, shifter_right_sink, reset, buffer1, buffer, wake, awake]
-    pmos_rows = [ibias_left, ibias_mirror, ibias_right, cascode_reference, cascode_off, fold, cascode1, cascode2, shifter_left, shifter_pull,
-                 shifter_right, buffer1_pull, buffer_pull, wake_pull, awake_pull]
+    pmos_rows = [ibias_left, ibias_mirror, ibias_right, cascode_reference, cascode_off, fold, cascode1, cascode2, limit_a, shifter_left, pull_a, pull_b,
+                 shifter_right, limit_b, buffer1_pull, buffer_pull, wake_pull, awake_pull]
     right = max(row.right for row in nmos_rows + pmos_rows) + GAP
     lower = Ring("comparator_nmos", "nfet", nmos_rows, left=x - GAP, right=right).draw()
     upper = Ring("comparator_pmos", "pfet", pmos_rows, left=x - GAP, right=right).draw()
@@ -581,16 +588,18 @@ def comparator():
     track = {
         "tailswitch": 0, "latcha": 0, "asleep": 0,  # nmos nets, next to their row
         "nbias": 1, "tail": 1, "latchb": 1, "outb": 1,  # latchb under the cascode's drain, outb between buffers
-        "vout": 2, "shiftb": 2, "decision": 2,  # shiftb under shifta, which faces the reset and the buffers
-        "shifta": 3,
+        "vout": 2, "shifta": 2, "decision": 2,
+        "shiftb": 3,  # over asleep, which faces it at the reset
         "sense": 4,  # the pair's gates, under the fold drains that face them
-        "fold1": 6, "fold2": 7,  # together between the vdd shields on 5 and 8
+        "keepb": 5,  # past the vdd shields on 5 and 8
+        "fold1": 6, "fold2": 7,  # together between the shields
         "ibias": 9, "cbias": 10, "awake": 11,  # pmos nets, next to their row
+        "keepa": 12,  # over latcha, which faces it at mlimita
     }
     track = {net: level(COMPARATOR_CHANNEL, index) for net, index in track.items()}
     # fold1 and fold2 span the same length between vdd shields, and the upper shield keeps ibias off fold2
     fold_ends = [("fold1", FOLD_SPAN[0]), ("fold1", FOLD_SPAN[1]), ("fold2", FOLD_SPAN[0]), ("fold2", FOLD_SPAN[1])]
-    channel("comparator", lower.terminals() + upper.terminals(), track, fold_ends + [("ibias", IBIAS_PORT), ("sense", SENSE_RISER)])
+    channel("comparator", lower.terminals() + upper.terminals(), track, fold_ends + [("ibias", IBIAS_PORT), ("sense", SENSE_RISER), ("decision", DECISION_RISER)])
     shield("vdd", [level(COMPARATOR_CHANNEL, 5), level(COMPARATOR_CHANNEL, 8)], FOLD_SPAN, SHIELD_TIES, upper)
     return lower, upper, track
 
@@ -600,13 +609,13 @@ def comparator():
 COMPARATOR_STRAP = COMPARATOR_PMOS + 14750 + SUPPLY_GAP  # inner edge of the comparator pmos ring's vdd strap
 GUARD_TAP = COMPARATOR_STRAP + TAP + 400 + 2000 + 730  # the comparator's n-well, 2 um of substrate, the guard's
 DRIVER_STRAP = GUARD_TAP + TAP + 730 + 1000  # the guard's n-well, then 1 um to the driver's substrate strap
-DRIVER_DEPTH = 10000 + SUPPLY_GAP  # moutn and moutp are 10 um fingers
+DRIVER_DEPTH = 10500 + SUPPLY_GAP  # mupn's fingers are 10.5 um
 DRIVER_NMOS = DRIVER_STRAP + TAP + DRIVER_DEPTH
 DRIVER_CHANNEL = DRIVER_NMOS + HEAD[1] + CHANNEL_GAP + TAP
 DRIVER_TRACKS = 15
 DRIVER_PMOS = level(DRIVER_CHANNEL, DRIVER_TRACKS - 1) + TRACK // 2 + 200 + TAP + CHANNEL_GAP + HEAD[1]
 DRIVER_LEFT = COMPARATOR_LEFT
-LOGIC_LEFT = 82160
+LOGIC_LEFT = 68930
 
 
 def driver():
@@ -638,12 +647,13 @@ def driver():
     ring_left, ring_low, ring_right, ring_high = ac_ring.outer
     substrate = (ring_left - 400 - 600 - TAP, ring_low - 400 - 600 - TAP, ring_right + 400 + 600 + TAP, ring_high + 400 + 600 + TAP)
 
-    # output stage: moutp 300/0.5 as thirty fingers of 10 and moutn 60/0.5 as six under its right end, a gate
+    # output stage: moutp 300/0.5 as thirty fingers of 10 and moutn 100/0.5 as ten under its right end, a gate
     # contact on every finger; the guard's resistors fill the nmos row left of moutn
     x = substrate[2] + 1540 + 400 + TAP + GAP
-    output_pull = pmos("moutp", x, 10000, 500, "vdd gate " * 15 + "vdd", "pg " * 30, each=True)
+    output_pull = pmos("moutp", x, 10000, 500, "vdd gate " * 15 + "vdd", "pull_up " * 30, each=True)
     resistor_right = DRIVER_LEFT + 2 * HEAD_LENGTH + 25000
-    output_sink = nmos("moutn", resistor_right + GAP + TAP + 1000 + GAP, 10000, 500, "vss gate " * 3 + "vss", "ng " * 6, each=True)
+    output_sink = nmos("moutn", resistor_right + GAP + TAP + 1000 + GAP, 10000, 500, "vss gate " * 5 + "vss", "pull_down " * 10,
+                       each=True)
 
     # guard beside the output stage: mguard 100/0.5 as ten fingers of 10 on gate; mreadyp 1/0.5 and moffbias and
     # moffdetect 1/0.5, which idle the comparison once ready; mpassn, mswing_enable and mswing 2/0.5 sharing other
@@ -655,55 +665,67 @@ def driver():
     guard_ready_sink = nmos("guard_ready_nmos", swing.right + GAP, 420, 500, "guard_readyb vss enable", "ready ready")
     guard_leg = nmos("guard_leg_nmos", guard_ready_sink.right + GAP, 1000, 500, "leg vss guard_tail", "guard_readyb guard_readyb")
 
-    # pull-down chain from the output stage toward the on latch: mnd3p 25/0.5 as four fingers of 6.25 over mnd3n
-    # 10/0.5 as two of 5, mnd2p 8/0.5 and mnd2n 3/0.5, mnd1p 2.5/0.5 and mnd1n 1/0.5, then the nand of
-    # on and en, mndrvp and mndrvp2 2/0.5 over mndrvn and mndrvn2 2/0.5
+    # the logic, from the left: enables, arm latch and re-arm detector, then the pull-up gate, the drive request,
+    # the on latch and the pull-down gate, whose inputs meet the decision riser between the last two
     x = LOGIC_LEFT
-    down3 = pmos("mnd3p", x, 6250, 500, "vdd ng vdd ng vdd", "nd2 nd2 nd2 nd2", each=True)
-    sink3 = nmos("mnd3n", x, 5000, 500, "vss ng vss", "nd2 nd2", each=True)
-    down2 = pmos("mnd2p", down3.right + GAP, 8000, 500, "vdd nd2", "nd1")
-    sink2 = nmos("mnd2n", down2.x, 3000, 500, "vss nd2", "nd1")
-    down1 = pmos("mnd1p", down2.right + GAP, 2500, 500, "vdd nd1", "nd0")
-    sink1 = nmos("mnd1n", down1.x, 1000, 500, "vss nd1", "nd0")
-    down0 = pmos("mndrvp", down1.right + GAP, 2000, 500, "vdd nd0 vdd", "on en")
-    sink0 = nmos("mndrvn", down0.x, 2000, 500, "nd0 - vss", "on en")
-
-    # enables: mreadyp, menp1, menp2 1/0.5 over mreadyn, menn1, menn2 0.42/0.5
-    enable = pmos("enable_pmos", down0.right + GAP, 1000, 500, "readyb vdd - en", "ready hold readyb")
-    enable_sink = nmos("enable_nmos", enable.x, 420, 500, "readyb vss en vss", "ready hold readyb")
-
-    # pull-up chain beside the on latch: mpd2p 30/0.5 as four fingers of 7.5 over mpd2n 24/0.5 as four of 6,
-    # mpd1p 12/0.5 as two of 6 and mpd1n 4/0.5, then the gate of hold, onb and ready: mpdrvp3 and mpdrvp2
-    # 4/0.5 over mpdrvn3 and mpdrvn2 4/0.5 with their hold and onb contacts in line, then mpdrvp1 2/0.5
-    up2 = pmos("mpd2p", enable.right + GAP, 7500, 500, "vdd pg vdd pg vdd", "pd1 pd1 pd1 pd1", each=True)
-    lift2 = nmos("mpd2n", up2.x, 6000, 500, "vss pg vss pg vss", "pd1 pd1 pd1 pd1", each=True)
-    up1 = pmos("mpd1p", up2.right + GAP, 6000, 500, "vdd pd1 vdd", "pd0 pd0")
-    lift1 = nmos("mpd1n", up1.x, 4000, 500, "vss pd1", "pd0")
-    lift0 = nmos("mpdrvn", up1.right + GAP, 4000, 500, "pdx vss pdx pd0", "hold onb ready")
-    up0 = pmos("mpdrvp", lift0.x, 4000, 500, "vdd - pd0", "hold onb")
-    up0_ready = pmos("mpdrvp1", up0.right + GAP, 2000, 500, "pd0 vdd", "ready")
-
-    # on latch: monp1, monp2, monp3 3/0.5 over monn1, monn2, monn3 2/0.5, its decision contacts under the riser
-    # from the comparator, and the inverters moninvp 2.5/0.5 over moninvn 1/0.5
-    on_pull = pmos("on_latch_pmos", up0_ready.right + GAP, 3000, 500, "vdd onb - vdd", "decision arm on")
-    on_sink = nmos("on_latch_nmos", on_pull.x, 2000, 500, "onb onx vss onx", "decision arm on")
-    on_invert = pmos("moninvp", on_pull.right + GAP, 2500, 500, "on vdd", "onb")
-    on_invert_sink = nmos("moninvn", on_invert.x, 1000, 500, "on vss", "onb")
+    # enables: menp1 and menp2 1/0.5 with their hold and readyb contacts over those of mreadyn, menn1, menn2 and
+    # menbn 0.42/0.5, then mreadyp and menbp 1/0.5
+    enable_sink = nmos("enable_nmos", x, 420, 500, "readyb vss en vss enb", "ready hold readyb en")
+    enable = pmos("enable_pmos", x + 840, 1000, 500, "vdd - en", "hold readyb")
+    enable_ready = pmos("enable_ready_pmos", enable.right + GAP, 1000, 500, "readyb vdd enb", "ready en")
 
     # arm latch: mlaten, marmn3, marmn2, marmn1, marminvn 0.42/0.5 on one diffusion; over them marmp3, marmp2,
     # marmp1 1/0.5 with their gate contacts in line, then mlatep and marminvp 1/0.5
-    arm_sink = nmos("arm_latch_nmos", on_invert.right + GAP, 420, 500, "onlate vss - armb vss arm",
+    arm_sink = nmos("arm_latch_nmos", max(enable_sink.right, enable_ready.right) + GAP, 420, 500, "onlate vss - armb vss arm",
                     "on onlate arm sensel armb")
     arm_pull = pmos("arm_latch_pmos", arm_sink.x + 840, 1000, 500, "army armb army vdd", "onlate arm sensel")
     arm_invert = pmos("arm_inverter_pmos", arm_pull.right + GAP, 1000, 500, "onlate vdd arm", "on armb")
-
     # re-arm detector msensep over msensen, 0.42/2
     sense_pull = pmos("msensep", arm_invert.right + GAP, 420, 2000, "vdd sensel", "sense")
     sense_sink = nmos("msensen", sense_pull.x, 420, 2000, "vss sensel", "sense")
-    pmos_rows = [output_pull, guard_pull, guard_ready, guard_idle, down3, down2, down1, down0, enable, up2, up1, up0,
-                 up0_ready, on_pull, on_invert, arm_invert, arm_pull, sense_pull]
-    nmos_rows = [output_sink, swing, guard_ready_sink, guard_leg, sink3, sink2, sink1, sink0, enable_sink, lift2, lift1,
-                 lift0, on_sink, on_invert_sink, arm_sink, sense_sink]
+
+    # pull-up gate: mupp 38/0.5 as four fingers of 9.5 over mupn 42/0.5 as four of 10.5, a contact on each gate;
+    # then its stack mupreadyp 60/0.5, mupreqp and muplockp 40/0.5, all in fingers of 10 on one diffusion, each
+    # series node shared by two fingers: readyb 6, request 4, pull_down 4; under it mupreqn 20/0.5 as two fingers of
+    # 10, and muplockn and mupreadyn 1/0.5 sharing vss
+    up = pmos("mupp", sense_pull.right + GAP, 9500, 500, "vdd pull_up vdd pull_up vdd", "upb upb upb upb", each=True)
+    up_sink = nmos("mupn", up.x, 10500, 500, "vss pull_up vss pull_up vss", "upb upb upb upb", each=True)
+    stack = pmos("up_stack", up.right + GAP, 10000, 500,
+                 "vdd upx vdd upx upy upb upy upx vdd upx upy upb upy upx vdd",
+                 "readyb readyb readyb request pull_down pull_down request readyb readyb request pull_down pull_down request readyb")
+    request_sink = nmos("mupreqn", stack.x, 10000, 500, "vss upb vss", "request request")
+    lock_sink = nmos("up_lock_nmos", request_sink.right + GAP, 1000, 500, "upb vss upb", "pull_down readyb")
+
+    # drive request: mreqp2 32/0.5 as four fingers of 8 and mreqp1 16/0.5 as two, sharing requestx; under them
+    # mreqn1 9/0.5 and mreqn2 1/0.5
+    request = pmos("request_pmos", stack.right + GAP, 8000, 500, "vdd requestx vdd requestx request requestx vdd",
+                   "enb enb enb onb onb enb")
+    request_on = nmos("mreqn1", request.x, 9000, 500, "vss request", "onb")
+    request_enable = nmos("mreqn2", request_on.right + GAP, 1000, 500, "request vss", "enb")
+
+    # on latch: monp1 8/0.5, then monp2 and monp3 4/0.5; under them monn1, monn2, monn3 8/0.5 on one diffusion;
+    # the inverters moninvp 2.5/0.5 over moninvn 1/0.5
+    on_pull = pmos("monp1", max(request.right, request_enable.right) + GAP, 8000, 500, "vdd onb", "decision")
+    on_hold = pmos("on_latch_pmos", on_pull.right + GAP, 4000, 500, "onb - vdd", "arm on")
+    on_sink = nmos("on_latch_nmos", on_pull.x, 8000, 500, "onb onx vss onx", "decision arm on")
+    on_invert = pmos("moninvp", max(on_hold.right, on_sink.right) + GAP, 2500, 500, "on vdd", "onb")
+    on_invert_sink = nmos("moninvn", on_invert.x, 1000, 500, "on vss", "onb")
+
+    # pull-down gate, its decision contacts just right of the riser: mdowninp 12/0.5 as two fingers of 6,
+    # mdownreqp 3/0.5, mdownlockp 1/0.5; under them the stack mdownlockn, mdowninn, mdownreqn 7/0.5 on one
+    # diffusion; then mdownp 22/0.5 as four fingers of 5.5 over mdownn 14/0.5 as two of 7
+    down_in = pmos("mdowninp", on_invert.right + GAP, 6000, 500, "vdd downb vdd", "decision decision")
+    down_sink = nmos("down_stack", down_in.x, 7000, 500, "vss - - downb", "request decision pull_up")
+    down_request = pmos("mdownreqp", down_in.right + GAP, 3000, 500, "vdd downb", "request")
+    down_lock = pmos("mdownlockp", down_request.right + GAP, 1000, 500, "downb vdd", "pull_up")
+    down = pmos("mdownp", max(down_lock.right, down_sink.right) + GAP, 5500, 500, "vdd pull_down vdd pull_down vdd",
+                "downb downb downb downb", each=True)
+    down_out = nmos("mdownn", down.x, 7000, 500, "vss pull_down vss", "downb downb", each=True)
+
+    pmos_rows = [output_pull, guard_pull, guard_ready, guard_idle, enable_ready, enable, arm_pull, arm_invert, sense_pull,
+                 up, stack, request, on_pull, on_hold, on_invert, down_in, down_request, down_lock, down]
+    nmos_rows = [output_sink, swing, guard_ready_sink, guard_leg, enable_sink, arm_sink, sense_sink, up_sink,
+                 request_sink, lock_sink, request_on, request_enable, on_sink, on_invert_sink, down_sink, down_out]
     right = max(row.right for row in pmos_rows + nmos_rows) + GAP
     upper = Ring("driver_pmos", "pfet", pmos_rows, depth=DRIVER_DEPTH, right=right).draw()
     lower = Ring("driver_nmos", "nfet", nmos_rows, depth=DRIVER_DEPTH, right=right).draw()
@@ -764,21 +786,29 @@ def driver():
 def driver_channel(terminals):
     # tracks from the nmos side up; where contacts of the two rows face each other, the nmos net lies lower
     track = {
-        "leg": 0, "nd2": 0, "nd0": 0, "hold": 0, "decision": 0, "arm": 0,  # decision under its riser
-        "guard_tail": 1, "nd1": 1, "on": 1,
-        "sense": 2,
-        "ready": 3, "onx": 3, "armb": 3,
-        "enable": 4, "en": 4, "pd1": 4, "pdx": 4, "sensel": 4,
-        "other": 5, "guard_readyb": 5, "pd0": 5, "onlate": 5,
-        "swing": 6, "onb": 6, "army": 6,
-        "ng": 7, "readyb": 8, "detect": 9,
-        "gate": 11,  # wide, with 10 and 12 clear beside it
-        "bias": 13, "pg": 14,  # pg over gate, the drains of moutp facing its gates
+        "leg": 0, "enb": 0, "onx": 0,  # nmos nets, next to their row
+        "guard_tail": 1, "on": 1,
+        "ready": 2, "arm": 2,
+        "sense": 3, "onb": 3,
+        "enable": 4, "hold": 4, "onlate": 4, "downb": 4,
+        "other": 5, "guard_readyb": 5, "en": 5, "armb": 5,
+        "readyb": 6,
+        "pull_down": 7,  # under the request that faces it at the stack, and under gate
+        "swing": 8, "sensel": 8, "upb": 8,
+        "army": 9, "request": 9,  # 9 and 11 stay clear beside gate
+        "gate": 10, "upx": 10, "requestx": 10, "decision": 10,  # gate wide; decision under its riser
+        "upy": 11,
+        "detect": 12, "bias": 13, "pull_up": 14,  # pmos nets, next to their row; pull_up over gate and pull_down
     }
     track = {net: level(DRIVER_CHANNEL, index) for net, index in track.items()}
     reach = [("gate", GATE_PORT), ("ready", READY_PORT), ("other", OTHER_PORT), ("hold", HOLD_PORT),
-             ("sense", SENSE_RISER)]
+             ("sense", SENSE_RISER), ("decision", DECISION_RISER)]
     channel("driver", terminals, track, reach, wide={"gate": GATE_WIDTH})
+
+    # the output stage's gate nets are nets of the core's own cell, labelled so that the extraction keeps their names
+    for net in ("pull_up", "pull_down"):
+        x = min(x for x, _, name in terminals if name == net)
+        CELL.add(gdstk.Label(net, (x / 1000, track[net] / 1000), layer=LAYER["met1_label"][0], texttype=LAYER["met1_label"][1]))
     return track
 
 
@@ -824,12 +854,12 @@ IBIAS_PORT = 7200
 SENSE_PORT = 44670  # on the stub of the pair's first sense contact
 VOUT_PORT = 54690  # on the stub of min2's contact
 SENSE_RISER = 56000
-DECISION_RISER = 108010  # on the stubs of the buffer's output and the on latch's input
+DECISION_RISER = 112000  # between the on latch's and the pull-down gate's decision contacts
 GATE_PORT = 12500  # over the substrate ring between the ac well and moutp, clear of stubs
 GATE_WIDTH = 1000  # gate carries the output stage's tens of mA
 READY_PORT = 6100  # over the ac well, between its stubs
 OTHER_PORT = 8040
-HOLD_PORT = 95800
+HOLD_PORT = 69730
 
 
 def draw():
@@ -862,7 +892,7 @@ def main():
     found = crossings()
     require(not found, f"metal of different nets too close: {found[:5]}")
     require(not stray_dummies(DUMMIES), f"dummies off their supply: {stray_dummies(DUMMIES)}")
-    labels = {label.text for label in CELL.labels}
+    labels = {label.text for label in CELL.labels if label.layer == LAYER["met3_label"][0]}
     require(labels == set(PORTS), f"port labels {sorted(labels)}")
 
     library = gdstk.Library(TOP)
