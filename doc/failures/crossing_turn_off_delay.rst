@@ -26,4 +26,6 @@ The locked corners are from ``signoff sim signoff/adsr.toml bias --corner tt,ff_
 Status
 ------
 
-Not mended; the case stands in ``signoff/pending``. In a scratch copy with both reference resistors 110 um long instead of 122 um, about 11% more reference current, the delay at this crossing and 3.6 V fell to 14.46 ns (``signoff sim crossings/crossings.toml delay --corner ff_high_hot --at vdd=3.6``, extracted core). The comparator's current follows the same reference at tt, so that change would lift the quiescent row by roughly 11% of the comparator's share, past the 250 uA of the specification, which the final circuit meets at 243.4 uA; that estimate was not simulated. A mend needs a reference that spreads less over the crossings, or current freed elsewhere in the controller, and has not been tried.
+The reference was left as it is. In a scratch copy with both reference resistors 110 um long instead of 122 um, about 11% more reference current, the delay at this crossing and 3.6 V fell to 14.46 ns (``signoff sim crossings/crossings.toml delay --corner ff_high_hot --at vdd=3.6``, extracted core). The comparator's current follows the same reference at tt, so that change would lift the quiescent row by roughly 11% of the comparator's share, past the 250 uA of the specification, which the final circuit meets at 243.4 uA; that estimate was not simulated. A reference that spreads less over the crossings has not been tried.
+
+Mended with the level shifter's limited keepers (failure note Level shifter fight at the high rail), not with the reference. The same bench on the core drawn for them gives 12.86 ns at this crossing and 3.6 V and 12.68 ns at 2.5 V (``signoff sim crossings/crossings.toml delay --corner ff_high_hot --at vdd=2.5,3.6``, extracted core), and the case has left ``signoff/pending``. The reference still spreads as above.
