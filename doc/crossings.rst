@@ -147,9 +147,9 @@ The efficiency run at each crossing also prints the current left in the PMOS at 
 Findings
 --------
 
-At every crossing the bias loop started within 2.9 us with one crossing of its settled current and at most 2.6% overshoot, shorting tripped at 3.760 to 3.765 V and released at 3.618 to 3.627 V, the rail rose from zero to 90% of its settled value within 128 us, and every efficiency run held its point with one pulse a half cycle, at 90.4 to 92.9%, with a reverse charge of at most 3.3e-5% and the PMOS off at least 39.7 ns ahead of the coil current's zero. Both trip points of the core stayed above zero at both output points (Voff 57.9 to 80.7 mV). One figure missed a limit of the specification at a crossing; it and each departure from the locked corners are below.
+At every crossing the bias loop started within 2.9 us with one crossing of its settled current and at most 2.6% overshoot, shorting tripped at 3.760 to 3.765 V and released at 3.618 to 3.627 V, the rail rose from zero to 90% of its settled value within 128 us, and every efficiency run held its point with one pulse a half cycle, at 90.4 to 92.9%, with a reverse charge of at most 3.3e-5% and the PMOS off at least 39.7 ns ahead of the coil current's zero. Both trip points of the core stayed above zero at both output points (Voff 57.9 to 80.7 mV). One figure missed a limit of the specification at a crossing with the former core; it and each departure from the locked corners are below.
 
-- **Delay at ff with high passives and 3.6 V.** The delay bench gives 15.47 ns, above the 15 ns of the specification's delay row, all of it in the turn-off (turn-on 6.48 ns); at 2.5 V the same crossing gives 13.95 ns. The comparator takes 14 ns of the turn-off. The cause is the comparator's reference, a voltage across a ``res_high_po``: fast NMOS lower the followers' stack and high passives raise the resistor, so the bias bench gives 4.93 uA at this crossing, against 5.26 to 7.15 uA over the locked corners (6.17 uA at tt), where slow NMOS come with high passives and the two partly cancel. It is not mended and stands in ``signoff/pending`` (failure note Turn-off delay at ff with high passives).
+- **Delay at ff with high passives and 3.6 V.** With the former level shifter the delay bench gave 15.47 ns here, above the 15 ns of the specification's delay row, all of it in the turn-off (turn-on 6.48 ns), and 13.95 ns at 2.5 V. The comparator took 14 ns of the turn-off, because fast NMOS lower the reference's follower stack while high passives raise its resistor, so the bias bench gives 4.93 uA at this crossing against 5.26 to 7.15 uA over the locked corners, and the shifter's keeper fought the pull-down with the whole rail. The keepers are now limited to a mirror of the reference (failure note Level shifter fight at the high rail), and the delay bench on the present extracted core gives 12.86 ns at 3.6 V and 12.68 ns at 2.5 V (``signoff sim crossings/crossings.toml delay --corner ff_high_hot --at vdd=2.5,3.6``, at this table's drop slopes). The delay runs of the other crossings with the present core gave 11.17 and 11.22 ns at sf_27, 10.78 and 11.46 ns at fs_27 and 9.48 and 10.00 ns at ss_low_cold (3.6 and 2.5 V), with Voff of 57.4 to 80.4 mV and at most 0.31 pC of crowbar charge in an edge. The rest of this table was not rerun.
 - **Quiescent at ss with low passives.** The controller draws 276.8 uA at ss_low_cold and 2.5 V in the wake state, 1.28 times the reference current of tt for the same reason as above. The specification states its 250 uA at tt and 3.3 V only, so the figure is not judged, but a user who sizes the supply from 250 uA should take it.
 - **Later start-up.** At fs_27 ``ready`` rises at 146.9 us and at ss_low_cold at 129.7 us, after the rail has passed 90% of its settled value (127.5 and 114.0 us), because the bias bench puts the ready level at 2.33 V at both crossings, against 2.10 to 2.12 V at ff_high_hot and sf_27. The passive phase carries the rail to 90% at every crossing, well within the 200 us of the specification.
 - **Ready at sf.** ``ready`` rises at 96.3 us on a 2.051 V rail at sf_27, close to the 2.116 V that the bias bench gives there (the first cut raised it on a 1.80 V rail), and it held low after the supply step at every crossing.

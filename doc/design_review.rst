@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification and the plan and working cases by hand; nothing was simulated in the review itself. A second reading of the plan added S1 to S4, and the review of the first landing added F1 to F7. The later change of the architecture (the comparator's sleep below its wake level and its reference from a gate-source voltage across a resistor) was reviewed in the same way from the specification, the plan and the changed cells, this time with ngspice runs of the extracted core, which gave A1 to A5. Each row gives the failing case, its severity, the fix or the reason for none, and the bench or run that covers it. The figures that these runs gave are in the README's table of results.
+The plan was reviewed before design work by reading the specification and the plan and working cases by hand; nothing was simulated in the review itself. A second reading of the plan added S1 to S4, and the review of the first landing added F1 to F7. The later change of the architecture (the comparator's sleep below its wake level and its reference from a gate-source voltage across a resistor) was reviewed in the same way from the specification, the plan and the changed cells, this time with ngspice runs of the extracted core, which gave A1 to A5. The later work on the turn-off's margin (the level shifter, the output stage's break-before-make and the delay bench's probes) was checked with runs of the extracted core and gave B1 to B3. Each row gives the failing case, its severity, the fix or the reason for none, and the bench or run that covers it. The figures that these runs gave are in the README's table of results.
 
 .. list-table::
    :header-rows: 1
@@ -142,5 +142,20 @@ The plan was reviewed before design work by reading the specification and the pl
      - minor
      - Corrected from the runs: the wake lies at 0.51 to 0.61 of the rail, 55 to 62 ns ahead of ``sense`` reaching the rail at the weak and strong drives and 34 to 47 ns at twice the strong drive, and the followers keep 30 mV at ss_cold and 2.5 V. The long inverters of A1 later moved the wake to about 0.42 of the rail at tt, and the stack of A4 gave the followers 0.55 V; the comments give those.
      - Scratch DC sweep of the wake inverter over the corners and both rails; the efficiency runs.
+   * - B1
+     - The level shifter's pull-down ``xmshiftnb`` has only the latch's high level on its gate, one gate-source voltage (1.22 V at ss_cold and 3.6 V on the schematic), and fights ``xmshiftpb``, whose gate sees the whole rail. The turn-off is 1.5 to 1.8 ns longer at 3.6 V than at 2.5 V: 14.67 ns on the extracted core at ss_cold and 3.6 V, and 15.47 ns at the crossing of ff with high passives and 3.6 V, above the specification's 15 ns.
+     - erodes a margin
+     - Each keeper sources through a PMOS on ``ibias`` (1/1 um on side a, 8/1 um on side b), so the pull-down beats a mirror of the comparator's reference, which the latch's current also follows, and no keeper conducts at rest. A weaker side b slows the turn-on, and a pulsed pull-up on ``shiftb`` made a false decision at a slow input, so neither was kept (failure note Level shifter fight at the high rail).
+     - Row delay of ``signoff/active_diode.toml``, extracted: 10.65 to 12.69 ns (10.65 ns at ss_cold and 3.6 V), turn-on 5.32 to 10.62 ns; 12.86 ns at the crossing; quiescent 243.39 uA at tt. The project's 12.5 and 10 ns targets stay open at ss_hot and 2.5 V (failure note Turn-off and turn-on targets at ss_hot and 2.5 V).
+   * - B2
+     - The pull-up path of the output stage was three stages from ``onb`` and the release of the pull-down five, and the ``hold`` path had the same skew, so the output PMOS drove while the output NMOS still conducted. On the former extracted core, at ss_hot and 2.5 V and at ss_cold, ff_hot and ff with high passives and 85 C at 3.6 V, the output NMOS carried 6.38 to 9.01 pC in each turn-off and the output PMOS 0.16 to 0.68 pC in each turn-on (the new delay bench on that extraction with the output gate nets renamed).
+     - erodes a margin
+     - Both gates are three stages from ``onb``, a request gate (on and en), a cross-locked gate and an inverter. The pull-up's lock gate drives only once ``pull_down`` is below an NMOS threshold and the pull-down's only once ``pull_up`` is within a PMOS threshold of the rail, and a falling ``in`` releases the pull-down two stages after the decision. ``ready`` low holds both output devices off, ``hold`` drives the gate to vdd, and the lock-out is unchanged. The output NMOS is 100 um (failure note Crowbar current in the output stage).
+     - Project rows crowbar_off and crowbar_on of ``signoff/active_diode.toml`` (at most 1 pC), extracted: 0.033 to 0.067 pC at turn-off and 0.11 to 0.30 pC at turn-on over the locked corners and both points, at most 0.31 pC at the crossings. Rows efficiency (88.8 to 94.0%), reverse_charge and one_pulse at every corner and point, turn_off_yield 100 of 100 with 8.76 ns of margin less three standard deviations at ss_cold.
+   * - B3
+     - The delay deck probed ``xdut.xdriver.pg``, which the flat extraction names ``xdut.xdriver_pg``, so ``buffer_ns`` and ``driver_ns`` were missing from every extracted run, and the bench's ``may_fail`` hid it.
+     - minor
+     - The output devices form ``kanuka_output_stage``, instanced in ``kanuka_active_diode``, so their gate nets ``pull_up`` and ``pull_down`` are nets of the top cell and keep their names in the extraction. The deck probes ``xdut.pull_up``, and ``may_fail`` is gone: ``comparator_ns`` uses ``decision``, also a top-level net, whose crossing lies between the input's and the gate's, which the bench requires anyway. ``benches/delay.py`` finds the output devices in the run's netlist by their nets to measure the crowbar charge.
+     - Every extracted delay run prints ``buffer_ns`` (0.60 to 1.20 ns) and ``driver_ns`` (0.33 to 0.60 ns); ``tests/test_delay.py`` finds the devices in a hierarchical and a flat netlist and checks a known crowbar charge in ngspice.
 
-The same review found no false pulse from the wake or the sleep while ``sense`` stays below the rail (ss_cold and ff_hot, with fast edges and at twice the strong drive), a start-up of the new reference in 2.22 us at ss_cold with one crossing and 5.9% overshoot after a dip, and both comparators asleep with ``hold`` leading ``short_gate`` through the shorting phase.
+The review of A1 to A5 also found no false pulse from the wake or the sleep while ``sense`` stays below the rail (ss_cold and ff_hot, with fast edges and at twice the strong drive), a start-up of the new reference in 2.22 us at ss_cold with one crossing and 5.9% overshoot after a dip, and both comparators asleep with ``hold`` leading ``short_gate`` through the shorting phase.

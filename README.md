@@ -21,6 +21,7 @@ The whole circuit is hand-written transistor schematics with a bench for every t
    sense ac1, other ac2 sense ac2, other ac1 ibias1..3, ready vout/divider vs vref
    diode_comparator     diode_comparator                      hold, short_gate
    gate_driver          gate_driver
+   output_stage         output_stage
    reverse_guard        reverse_guard
 ```
 
@@ -30,12 +31,15 @@ The whole circuit is hand-written transistor schematics with a bench for every t
 | `kanuka_power_bridge` | `cells/kanuka_power_bridge.spice` | ac1 ac2 vout vss gate1 gate2 short_gate |
 | `kanuka_active_diode` | `cells/kanuka_active_diode.spice` | sense other vout vdd vss ibias ready hold gate |
 | `kanuka_diode_comparator` | `cells/kanuka_diode_comparator.spice` | inp inn vdd vss ibias out |
-| `kanuka_gate_driver` | `cells/kanuka_gate_driver.spice` | in sense other vdd vss ready hold gate |
+| `kanuka_gate_driver` | `cells/kanuka_gate_driver.spice` | in sense other vdd vss ready hold gate pull_up pull_down |
+| `kanuka_output_stage` | `cells/kanuka_output_stage.spice` | pull_up pull_down vdd vss gate |
 | `kanuka_reverse_guard` | `cells/kanuka_reverse_guard.spice` | sense other vdd vss ready gate |
 | `kanuka_bias` | `cells/kanuka_bias.spice` | vdd vss ibias1 ibias2 ibias3 ready |
 | `kanuka_shorting_comparator` | `cells/kanuka_shorting_comparator.spice` | vdd vss vref ibias ready hold short_gate |
 
 `ready` rises once the bias current is above half its value and the rail above about 2.1 V, and falls below about 1.8 V. While it is low, each PMOS gate follows the opposite ac node, and `reverse_guard` pulls the gate to the rail whenever its own ac node is below the rail, so the bridge carries no reverse current during cold start; its swing path is shut once `ready` is high. `hold` is asserted only for shorting and turns both PMOS off before `short_gate` rises.
+
+The comparator's latch swings only one gate-source voltage, so a level shifter lifts it to the rail. Its cross-coupled keepers source through PMOS mirrors of the comparator's reference, so the latch-driven pull-down fights a current that follows the latch's own and not the rail, and the turn-off at 3.6 V is now no slower than at 2.5 V. The gate driver's pull-up and pull-down gates are each three stages from the on latch, and each is cross-locked on the other output device's gate: the output PMOS drives only once the output NMOS gate is below an NMOS threshold, and the output NMOS only once the output PMOS gate is within a PMOS threshold of the rail. A falling decision releases the output NMOS two stages after the comparator, ahead of the pull-up, so the break-before-make costs the turn-off little. The output devices form `kanuka_output_stage`, whose gate nets `pull_up` and `pull_down` are nets of the core's top cell, so the delay bench probes them by the same name on the schematic and on the extraction.
 
 Each comparator wakes when its own `sense` passes about 0.42 of the rail (at tt) and sleeps below it, keeping only its bias branches, so only one comparator of the pair draws its full current at any time; a sleeping comparator's output reads as off. It sleeps by turning its cascodes off, which leaves its fold sources at zero drain-source voltage with their gates and sources where they are, so a wake does not disturb the bias that the turn-on needs. Its reference comes from the bias block: wide followers on a stack held at 1.63 gate-source voltages of a weakly inverted NMOS put about 0.5 V across a `res_high_po`, which holds the comparator's current within 0.86 to 1.16 of typical over the corners, where the loop current alone falls to 0.6 of typical at ss_cold, and keeps it within 2% of its 2.5 V value down to a 2.0 V rail at ss_cold, so the comparators keep their speed while the rail climbs in start-up.
 
@@ -75,16 +79,18 @@ Each row below names its source. The core (`kanuka_active_diode`) is simulated f
 
 DRC finds no error in Magic or KLayout, netgen matches the layout to the schematic, and the core covers 15,448 um2. The planted faults are caught: an opened latch bar in the layout fails LVS, a third Moff unit in the latch fails turn_off_nominal, and comparator reference resistors drawn 100 um long instead of 122 um fail quiescent (on a patched copy the quiescent bench gave 285.3 uA at tt).
 
-The extraction adds 3.9 to 5.7 ns to the delay. The schematic figures are from `signoff sim signoff/active_diode.toml delay --schematic` on this circuit, whose schematic has no wire loads; the extracted ones are from the clean-clone run.
+The table of results above predates the level shifter's limited keepers and the output stage's break-before-make. The delay of the present circuit comes from `signoff sim signoff/active_diode.toml delay --corner tt,ss_cold,ss_hot,ff_hot --at vdd=2.5,3.6`, on the schematic (`--schematic`, no wire loads) and on the core extracted from its present layout, where the extraction adds 2.7 to 3.2 ns.
 
 | Corner | Schematic, 2.5 V | Extracted, 2.5 V | Schematic, 3.6 V | Extracted, 3.6 V |
 |---|---|---|---|---|
-| tt | 8.36 ns | 12.57 ns | 8.19 ns | 12.89 ns |
-| ss_cold | 8.20 ns | 12.85 ns | 8.94 ns | 14.67 ns |
-| ss_hot | 9.47 ns | 13.93 ns | 9.20 ns | 13.66 ns |
-| ff_hot | 8.48 ns | 12.41 ns | 8.28 ns | 12.69 ns |
+| tt | 8.40 ns | 11.32 ns | 8.10 ns | 10.94 ns |
+| ss_cold | 8.16 ns | 11.26 ns | 7.96 ns | 10.65 ns |
+| ss_hot | 9.55 ns | 12.69 ns | 9.03 ns | 12.07 ns |
+| ff_hot | 8.53 ns | 11.38 ns | 8.14 ns | 11.32 ns |
 
-On the schematic the comparator takes 6.94 to 8.20 ns of the turn-off, the lock-out and buffers 0.43 to 0.84 ns, and the output stage 0.38 to 0.69 ns. Von runs from 82.5 to 153.9 mV on the extracted core. The efficiency bench prints the current left in the PMOS at turn-off, the turn-off margin against the coil current's zero and the drop's slopes into each crossing; the current left is 6.8 mA at ss_cold and 2.5 V, 28.0 mA at ff_hot and 2.5 V and 44.6 mA at ff_hot and 3.6 V, and the margin is 29.4 ns at ss_cold and 2.5 V, the least over the eight points. In the startup bench `ready` rises at 96 to 143 us on a rail of 2.14 to 2.25 V, and the rail settles at 2.447 to 2.496 V.
+On the extracted core the turn-on takes 5.32 to 10.62 ns, longest at ss_hot and 2.5 V, where the project's targets of 12.5 ns of turn-off and 10 ns of turn-on are missed (failure note Turn-off and turn-on targets at ss_hot and 2.5 V). The comparator takes 9.72 to 10.90 ns of the turn-off, the lock-out and buffers 0.60 to 1.20 ns and the output stage 0.33 to 0.60 ns, Von runs from 82.5 to 153.9 mV and Voff from 47.4 to 101.2 mV, and the charge through the output device that should be off is 0.033 to 0.067 pC in a turn-off and 0.11 to 0.30 pC in a turn-on. The same core gives 100 of 100 samples early at ss_cold with 8.76 ns of margin less three standard deviations (`signoff sim signoff/adsr.toml turnoff --corner ss_cold --samples 100`), 88.8 to 94.0% of efficiency with one pulse a half cycle at every corner and point, and 243.39 uA of quiescent current at tt.
+
+The efficiency bench prints the current left in the PMOS at turn-off, the turn-off margin against the coil current's zero and the drop's slopes into each crossing. With the present core the current left is 7.5 mA at ss_cold and 2.5 V, 28.8 mA at ff_hot and 2.5 V and 47.5 mA at ff_hot and 3.6 V, and the margin is 30.4 ns at ss_cold and 2.5 V, the least over the eight points (`signoff sim signoff/adsr.toml efficiency --corner tt,ss_cold,ss_hot,ff_hot --at vdd=2.5,3.6`). In the startup bench `ready` rises at 96 to 143 us on a rail of 2.14 to 2.25 V, and the rail settles at 2.447 to 2.496 V.
 
 ## Model
 
