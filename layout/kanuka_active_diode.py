@@ -587,10 +587,10 @@ def comparator():
     # tracks from the nmos side up; where contacts of the two rows face each other, the nmos net lies lower
     track = {
         "tailswitch": 0, "latcha": 0, "asleep": 0,  # nmos nets, next to their row
-        "nbias": 1, "tail": 1, "latchb": 1, "outb": 1,  # latchb under the cascode's drain, outb between buffers
-        "vout": 2, "shifta": 2, "decision": 2,
-        "shiftb": 3,  # over asleep, which faces it at the reset
-        "sense": 4,  # the pair's gates, under the fold drains that face them
+        "nbias": 1, "tail": 1, "shifta": 1, "outb": 1,  # shifta between the latch nodes, which move apart
+        "vout": 2, "latchb": 2, "decision": 2,  # latchb under the cascode's drain
+        "sense": 3,  # the pair's gates, under the fold drains that face them
+        "shiftb": 4,  # between quiet nets, over asleep, which faces it at the reset
         "keepb": 5,  # past the vdd shields on 5 and 8
         "fold1": 6, "fold2": 7,  # together between the shields
         "ibias": 9, "cbias": 10, "awake": 11,  # pmos nets, next to their row
