@@ -615,7 +615,7 @@ DRIVER_CHANNEL = DRIVER_NMOS + HEAD[1] + CHANNEL_GAP + TAP
 DRIVER_TRACKS = 15
 DRIVER_PMOS = level(DRIVER_CHANNEL, DRIVER_TRACKS - 1) + TRACK // 2 + 200 + TAP + CHANNEL_GAP + HEAD[1]
 DRIVER_LEFT = COMPARATOR_LEFT
-LOGIC_LEFT = 68930
+LOGIC_LEFT = 68930  # puts the decision riser between the on latch and the pull-down gate
 
 
 def driver():
@@ -850,16 +850,16 @@ def supplies(comparator_nmos, comparator_pmos, ac_ring, driver_pmos, driver_nmos
 
 
 # ports and risers, each where no stub passes its via stack
-IBIAS_PORT = 7200
+IBIAS_PORT = 7200  # beside the ibias mirror, clear of the vdd bus
 SENSE_PORT = 44670  # on the stub of the pair's first sense contact
 VOUT_PORT = 54690  # on the stub of min2's contact
-SENSE_RISER = 56000
+SENSE_RISER = 56000  # over the fold array, between its drain stubs
 DECISION_RISER = 112000  # between the on latch's and the pull-down gate's decision contacts
 GATE_PORT = 12500  # over the substrate ring between the ac well and moutp, clear of stubs
 GATE_WIDTH = 1000  # gate carries the output stage's tens of mA
 READY_PORT = 6100  # over the ac well, between its stubs
-OTHER_PORT = 8040
-HOLD_PORT = 69730
+OTHER_PORT = 8040  # beside ready
+HOLD_PORT = 69730  # just left of the enables
 
 
 def draw():
