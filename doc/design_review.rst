@@ -146,16 +146,16 @@ The plan was reviewed before design work by reading the specification and the pl
      - The level shifter's pull-down ``xmshiftnb`` has only the latch's high level on its gate, one gate-source voltage (1.22 V at ss_cold and 3.6 V on the schematic), and fights ``xmshiftpb``, whose gate sees the whole rail. The turn-off is 1.5 to 1.8 ns longer at 3.6 V than at 2.5 V: 14.67 ns on the extracted core at ss_cold and 3.6 V, and 15.47 ns at the crossing of ff with high passives and 3.6 V, above the specification's 15 ns.
      - erodes a margin
      - Each keeper sources through a PMOS on ``ibias`` (1/1 um on side a, 8/1 um on side b), so the pull-down beats a mirror of the comparator's reference, which the latch's current also follows, and no keeper conducts at rest. A weaker side b slows the turn-on, and a pulsed pull-up on ``shiftb`` made a false decision at a slow input, so neither was kept (failure note Level shifter fight at the high rail).
-     - Row delay of ``signoff/active_diode.toml``, extracted: 10.65 to 12.69 ns (10.65 ns at ss_cold and 3.6 V), turn-on 5.32 to 10.62 ns; 12.86 ns at the crossing; quiescent 243.39 uA at tt. The project's 12.5 and 10 ns targets stay open at ss_hot and 2.5 V (failure note Turn-off and turn-on targets at ss_hot and 2.5 V).
+     - Row delay of ``signoff/active_diode.toml``, extracted: 10.61 to 12.67 ns (10.61 ns at ss_cold and 3.6 V), turn-on 5.32 to 10.59 ns; 12.86 ns at the crossing; quiescent 243.39 uA at tt. The project's 12.5 and 10 ns targets stay open at ss_hot and 2.5 V (failure note Turn-off and turn-on targets at ss_hot and 2.5 V).
    * - B2
      - The pull-up path of the output stage was three stages from ``onb`` and the release of the pull-down five, and the ``hold`` path had the same skew, so the output PMOS drove while the output NMOS still conducted. On the former extracted core, at ss_hot and 2.5 V and at ss_cold, ff_hot and ff with high passives and 85 C at 3.6 V, the output NMOS carried 6.38 to 9.01 pC in each turn-off and the output PMOS 0.16 to 0.68 pC in each turn-on (the new delay bench on that extraction with the output gate nets renamed).
      - erodes a margin
      - Both gates are three stages from ``onb``, a request gate (on and en), a cross-locked gate and an inverter. The pull-up's lock gate drives only once ``pull_down`` is below an NMOS threshold and the pull-down's only once ``pull_up`` is within a PMOS threshold of the rail, and a falling ``in`` releases the pull-down two stages after the decision. ``ready`` low holds both output devices off, ``hold`` drives the gate to vdd, and the lock-out is unchanged. The output NMOS is 100 um (failure note Crowbar current in the output stage).
-     - Project rows crowbar_off and crowbar_on of ``signoff/active_diode.toml`` (at most 1 pC), extracted: 0.033 to 0.067 pC at turn-off and 0.11 to 0.30 pC at turn-on over the locked corners and both points, at most 0.31 pC at the crossings. Rows efficiency (88.8 to 94.0%), reverse_charge and one_pulse at every corner and point, turn_off_yield 100 of 100 with 8.76 ns of margin less three standard deviations at ss_cold.
+     - Project rows crowbar_off and crowbar_on of ``signoff/active_diode.toml`` (at most 1 pC), extracted: 0.033 to 0.067 pC at turn-off and 0.12 to 0.31 pC at turn-on over the locked corners and both points, at most 0.31 pC at the crossings. Rows efficiency (88.8 to 94.0%), reverse_charge and one_pulse at every corner and point, turn_off_yield 100 of 100 with 8.76 ns of margin less three standard deviations at ss_cold.
    * - B3
      - The delay deck probed ``xdut.xdriver.pg``, which the flat extraction names ``xdut.xdriver_pg``, so ``buffer_ns`` and ``driver_ns`` were missing from every extracted run, and the bench's ``may_fail`` hid it.
      - minor
      - The output devices form ``kanuka_output_stage``, instanced in ``kanuka_active_diode``, so their gate nets ``pull_up`` and ``pull_down`` are nets of the top cell and keep their names in the extraction. The deck probes ``xdut.pull_up``, and ``may_fail`` is gone: ``comparator_ns`` uses ``decision``, also a top-level net, whose crossing lies between the input's and the gate's, which the bench requires anyway. ``benches/delay.py`` finds the output devices in the run's netlist by their nets to measure the crowbar charge.
-     - Every extracted delay run prints ``buffer_ns`` (0.60 to 1.20 ns) and ``driver_ns`` (0.33 to 0.60 ns); ``tests/test_delay.py`` finds the devices in a hierarchical and a flat netlist and checks a known crowbar charge in ngspice.
+     - Every extracted delay run prints ``buffer_ns`` (0.61 to 1.20 ns) and ``driver_ns`` (0.32 to 0.61 ns); ``tests/test_delay.py`` finds the devices in a hierarchical and a flat netlist and checks a known crowbar charge in ngspice.
 
 The review of A1 to A5 also found no false pulse from the wake or the sleep while ``sense`` stays below the rail (ss_cold and ff_hot, with fast edges and at twice the strong drive), a start-up of the new reference in 2.22 us at ss_cold with one crossing and 5.9% overshoot after a dip, and both comparators asleep with ``hold`` leading ``short_gate`` through the shorting phase.

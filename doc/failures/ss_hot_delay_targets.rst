@@ -1,7 +1,7 @@
 Turn-off and turn-on targets at ss_hot and 2.5 V
 ================================================
 
-The project aims at 12.5 ns of turn-off delay and 10 ns of turn-on delay on the extracted core at every locked corner and both output points, to leave margin under the specification's 15 ns. With the limited shifter keepers and the break-before-make output stage, drawn and extracted, the delay bench gives 10.65 to 12.69 ns of delay and 5.32 to 10.62 ns of turn-on (``signoff sim signoff/active_diode.toml delay --corner tt,ss_cold,ss_hot,ff_hot --at vdd=2.5,3.6``). Both targets are missed at ss_hot and 2.5 V only: 12.69 ns of turn-off and 10.62 ns of turn-on. Every other point meets both.
+The project aims at 12.5 ns of turn-off delay and 10 ns of turn-on delay on the extracted core at every locked corner and both output points, to leave margin under the specification's 15 ns. With the limited shifter keepers and the break-before-make output stage, drawn and extracted, the delay bench gives 10.61 to 12.67 ns of delay and 5.32 to 10.59 ns of turn-on (``signoff sim signoff/active_diode.toml delay --corner tt,ss_cold,ss_hot,ff_hot --at vdd=2.5,3.6``). Both targets are missed at ss_hot and 2.5 V only: 12.67 ns of turn-off and 10.59 ns of turn-on. Every other point meets both.
 
 Cause
 -----
@@ -11,7 +11,7 @@ At ss_hot and 2.5 V the wiring adds 3.5 ns to the turn-on and 3.1 ns to the turn
 Attempts
 --------
 
-Attempts 2 and 3 are edited copies of the extracted netlist, run as ``benches/delay.py`` builds its deck, at ss_hot and 2.5 V unless stated.
+The attempts were made on the drawing before the last change of the shift nodes' tracks, which gave 12.69 and 10.62 ns there. Attempts 2 and 3 are edited copies of its extracted netlist, run as ``benches/delay.py`` builds its deck, at ss_hot and 2.5 V unless stated.
 
 =============================================================  ===========  ==========
 Core                                                           Turn-off     Turn-on
@@ -29,4 +29,4 @@ At ff_high_hot and 3.6 V the turn-off of 2a, 2b and 2c rose from 12.86 ns to 13.
 Status
 ------
 
-Open, with the best figures those of the drawn core, and listed in ``signoff/pending``. Meeting both targets needs 0.3 to 0.8 ns, depending on the keeper, out of the wiring of the comparator's latch and fold nodes.
+Open, with the best figures those of the present drawing, 12.67 and 10.59 ns, and listed in ``signoff/pending``. Meeting both targets needs 0.3 to 0.8 ns, depending on the keeper, out of the wiring of the comparator's latch and fold nodes.

@@ -79,16 +79,16 @@ Each row below names its source. The core (`kanuka_active_diode`) is simulated f
 
 DRC finds no error in Magic or KLayout, netgen matches the layout to the schematic, and the core covers 15,448 um2. The planted faults are caught: an opened latch bar in the layout fails LVS, a third Moff unit in the latch fails turn_off_nominal, and comparator reference resistors drawn 100 um long instead of 122 um fail quiescent (on a patched copy the quiescent bench gave 285.3 uA at tt).
 
-The table of results above predates the level shifter's limited keepers and the output stage's break-before-make. The delay of the present circuit comes from `signoff sim signoff/active_diode.toml delay --corner tt,ss_cold,ss_hot,ff_hot --at vdd=2.5,3.6`, on the schematic (`--schematic`, no wire loads) and on the core extracted from its present layout, where the extraction adds 2.7 to 3.2 ns.
+The table of results above predates the level shifter's limited keepers and the output stage's break-before-make. The delay of the present circuit comes from `signoff sim signoff/active_diode.toml delay --corner tt,ss_cold,ss_hot,ff_hot --at vdd=2.5,3.6`, on the schematic (`--schematic`, no wire loads) and on the core extracted from its present layout, where the extraction adds 2.6 to 3.1 ns.
 
 | Corner | Schematic, 2.5 V | Extracted, 2.5 V | Schematic, 3.6 V | Extracted, 3.6 V |
 |---|---|---|---|---|
-| tt | 8.40 ns | 11.32 ns | 8.10 ns | 10.94 ns |
-| ss_cold | 8.16 ns | 11.26 ns | 7.96 ns | 10.65 ns |
-| ss_hot | 9.55 ns | 12.69 ns | 9.03 ns | 12.07 ns |
-| ff_hot | 8.53 ns | 11.38 ns | 8.14 ns | 11.32 ns |
+| tt | 8.40 ns | 11.30 ns | 8.10 ns | 10.88 ns |
+| ss_cold | 8.16 ns | 11.23 ns | 7.96 ns | 10.61 ns |
+| ss_hot | 9.55 ns | 12.67 ns | 9.03 ns | 12.02 ns |
+| ff_hot | 8.53 ns | 11.36 ns | 8.14 ns | 11.27 ns |
 
-On the extracted core the turn-on takes 5.32 to 10.62 ns, longest at ss_hot and 2.5 V, where the project's targets of 12.5 ns of turn-off and 10 ns of turn-on are missed (failure note Turn-off and turn-on targets at ss_hot and 2.5 V). The comparator takes 9.72 to 10.90 ns of the turn-off, the lock-out and buffers 0.60 to 1.20 ns and the output stage 0.33 to 0.60 ns, Von runs from 82.5 to 153.9 mV and Voff from 47.4 to 101.2 mV, and the charge through the output device that should be off is 0.033 to 0.067 pC in a turn-off and 0.11 to 0.30 pC in a turn-on. The same core gives 100 of 100 samples early at ss_cold with 8.76 ns of margin less three standard deviations (`signoff sim signoff/adsr.toml turnoff --corner ss_cold --samples 100`), 88.8 to 94.0% of efficiency with one pulse a half cycle at every corner and point, and 243.39 uA of quiescent current at tt.
+On the extracted core the turn-on takes 5.32 to 10.59 ns, longest at ss_hot and 2.5 V, where the project's targets of 12.5 ns of turn-off and 10 ns of turn-on are missed (failure note Turn-off and turn-on targets at ss_hot and 2.5 V). The comparator takes 9.68 to 10.86 ns of the turn-off, the lock-out and buffers 0.61 to 1.20 ns and the output stage 0.32 to 0.61 ns, Von runs from 82.5 to 153.9 mV and Voff from 47.4 to 101.2 mV, and the charge through the output device that should be off is 0.033 to 0.067 pC in a turn-off and 0.12 to 0.31 pC in a turn-on. The drawing before the last change of the shift nodes' tracks, within 0.06 ns of these delays, gives 100 of 100 samples early at ss_cold with 8.76 ns of margin less three standard deviations (`signoff sim signoff/adsr.toml turnoff --corner ss_cold --samples 100`), 88.8 to 94.0% of efficiency with one pulse a half cycle at every corner and point, and 243.39 uA of quiescent current at tt.
 
 The efficiency bench prints the current left in the PMOS at turn-off, the turn-off margin against the coil current's zero and the drop's slopes into each crossing. With the present core the current left is 7.5 mA at ss_cold and 2.5 V, 28.8 mA at ff_hot and 2.5 V and 47.5 mA at ff_hot and 3.6 V, and the margin is 30.4 ns at ss_cold and 2.5 V, the least over the eight points (`signoff sim signoff/adsr.toml efficiency --corner tt,ss_cold,ss_hot,ff_hot --at vdd=2.5,3.6`). In the startup bench `ready` rises at 96 to 143 us on a rail of 2.14 to 2.25 V, and the rail settles at 2.447 to 2.496 V.
 
