@@ -21,6 +21,7 @@ The whole circuit is hand-written transistor schematics with a bench for every t
    sense ac1, other ac2 sense ac2, other ac1 ibias1..3, ready vout/divider vs vref
    diode_comparator     diode_comparator                      hold, short_gate
    gate_driver          gate_driver
+   output_stage         output_stage
    reverse_guard        reverse_guard
 ```
 
@@ -30,12 +31,15 @@ The whole circuit is hand-written transistor schematics with a bench for every t
 | `kanuka_power_bridge` | `cells/kanuka_power_bridge.spice` | ac1 ac2 vout vss gate1 gate2 short_gate |
 | `kanuka_active_diode` | `cells/kanuka_active_diode.spice` | sense other vout vdd vss ibias ready hold gate |
 | `kanuka_diode_comparator` | `cells/kanuka_diode_comparator.spice` | inp inn vdd vss ibias out |
-| `kanuka_gate_driver` | `cells/kanuka_gate_driver.spice` | in sense other vdd vss ready hold gate |
+| `kanuka_gate_driver` | `cells/kanuka_gate_driver.spice` | in sense other vdd vss ready hold gate pull_up pull_down |
+| `kanuka_output_stage` | `cells/kanuka_output_stage.spice` | pull_up pull_down vdd vss gate |
 | `kanuka_reverse_guard` | `cells/kanuka_reverse_guard.spice` | sense other vdd vss ready gate |
 | `kanuka_bias` | `cells/kanuka_bias.spice` | vdd vss ibias1 ibias2 ibias3 ready |
 | `kanuka_shorting_comparator` | `cells/kanuka_shorting_comparator.spice` | vdd vss vref ibias ready hold short_gate |
 
 `ready` rises once the bias current is above half its value and the rail above about 2.1 V, and falls below about 1.8 V. While it is low, each PMOS gate follows the opposite ac node, and `reverse_guard` pulls the gate to the rail whenever its own ac node is below the rail, so the bridge carries no reverse current during cold start; its swing path is shut once `ready` is high. `hold` is asserted only for shorting and turns both PMOS off before `short_gate` rises.
+
+The comparator's latch swings only one gate-source voltage, so a level shifter lifts it to the rail. Its cross-coupled keepers source through PMOS mirrors of the comparator's reference, so the latch-driven pull-down fights a current that follows the latch's own and not the rail, and the turn-off at 3.6 V is now no slower than at 2.5 V. The gate driver's pull-up and pull-down gates are each three stages from the on latch, and each is cross-locked on the other output device's gate: the output PMOS drives only once the output NMOS gate is below an NMOS threshold, and the output NMOS only once the output PMOS gate is within a PMOS threshold of the rail. A falling decision releases the output NMOS two stages after the comparator, ahead of the pull-up, so the break-before-make costs the turn-off little. The output devices form `kanuka_output_stage`, whose gate nets `pull_up` and `pull_down` are nets of the core's top cell, so the delay bench probes them by the same name on the schematic and on the extraction.
 
 Each comparator wakes when its own `sense` passes about 0.42 of the rail (at tt) and sleeps below it, keeping only its bias branches, so only one comparator of the pair draws its full current at any time; a sleeping comparator's output reads as off. It sleeps by turning its cascodes off, which leaves its fold sources at zero drain-source voltage with their gates and sources where they are, so a wake does not disturb the bias that the turn-on needs. Its reference comes from the bias block: wide followers on a stack held at 1.63 gate-source voltages of a weakly inverted NMOS put about 0.5 V across a `res_high_po`, which holds the comparator's current within 0.86 to 1.16 of typical over the corners, where the loop current alone falls to 0.6 of typical at ss_cold, and keeps it within 2% of its 2.5 V value down to a 2.0 V rail at ss_cold, so the comparators keep their speed while the rail climbs in start-up.
 
@@ -75,25 +79,27 @@ Each row below names its source. The core (`kanuka_active_diode`) is simulated f
 
 DRC finds no error in Magic or KLayout, netgen matches the layout to the schematic, and the core covers 15,448 um2. The planted faults are caught: an opened latch bar in the layout fails LVS, a third Moff unit in the latch fails turn_off_nominal, and comparator reference resistors drawn 100 um long instead of 122 um fail quiescent (on a patched copy the quiescent bench gave 285.3 uA at tt).
 
-The extraction adds 3.9 to 5.7 ns to the delay. The schematic figures are from `signoff sim signoff/active_diode.toml delay --schematic` on this circuit, whose schematic has no wire loads; the extracted ones are from the clean-clone run.
+The table of results above predates the level shifter's limited keepers and the output stage's break-before-make. The delay of the present circuit comes from `signoff sim signoff/active_diode.toml delay --corner tt,ss_cold,ss_hot,ff_hot --at vdd=2.5,3.6`, on the schematic (`--schematic`, no wire loads) and on the core extracted from its present layout, where the extraction adds 2.6 to 3.1 ns.
 
 | Corner | Schematic, 2.5 V | Extracted, 2.5 V | Schematic, 3.6 V | Extracted, 3.6 V |
 |---|---|---|---|---|
-| tt | 8.36 ns | 12.57 ns | 8.19 ns | 12.89 ns |
-| ss_cold | 8.20 ns | 12.85 ns | 8.94 ns | 14.67 ns |
-| ss_hot | 9.47 ns | 13.93 ns | 9.20 ns | 13.66 ns |
-| ff_hot | 8.48 ns | 12.41 ns | 8.28 ns | 12.69 ns |
+| tt | 8.40 ns | 11.30 ns | 8.10 ns | 10.88 ns |
+| ss_cold | 8.16 ns | 11.23 ns | 7.96 ns | 10.61 ns |
+| ss_hot | 9.55 ns | 12.67 ns | 9.03 ns | 12.02 ns |
+| ff_hot | 8.53 ns | 11.36 ns | 8.14 ns | 11.27 ns |
 
-signoff extracts the core once, in Magic's typical wiring style, and uses that netlist at every corner, so a corner's `cap = "high"` reaches only the kit's capacitor devices. The bench `wiring` of `signoff/active_diode.toml` extracts the same layout with Magic in the style of each corner's cap setting (`ngspice(hrhc)` at ss_cold and ss_hot, `ngspice(lrlc)` at ff_hot, the typical style at tt) and runs the delay deck on that netlist for the project's row delay_wiring_corner, at most 15 ns against a target of 14 ns. At ss_cold and 2.5 V it also runs the turnoff deck once without mismatch on it. The high style adds 15.8% of wiring capacitance and the low style takes 7.0% away. The figures below are from `signoff sim signoff/active_diode.toml wiring` at each corner on this circuit; at tt they equal the `delay` bench's. The row is missed at ss_cold and 3.6 V and at ss_hot and 2.5 V and stands in `signoff/pending`, and the turnoff run gives 29.08 ns of margin, against 30.22 ns with the typical style.
+On the extracted core the turn-on takes 5.32 to 10.59 ns, longest at ss_hot and 2.5 V, where the project's targets of 12.5 ns of turn-off and 10 ns of turn-on are missed (failure note Turn-off and turn-on targets at ss_hot and 2.5 V). The comparator takes 9.68 to 10.86 ns of the turn-off, the lock-out and buffers 0.61 to 1.20 ns and the output stage 0.32 to 0.61 ns, Von runs from 82.5 to 153.9 mV and Voff from 47.4 to 101.2 mV, and the charge through the output device that should be off is 0.033 to 0.067 pC in a turn-off and 0.12 to 0.31 pC in a turn-on. The drawing before the last change of the shift nodes' tracks, within 0.06 ns of these delays, gives 100 of 100 samples early at ss_cold with 8.76 ns of margin less three standard deviations (`signoff sim signoff/adsr.toml turnoff --corner ss_cold --samples 100`), 88.8 to 94.0% of efficiency with one pulse a half cycle at every corner and point, and 243.39 uA of quiescent current at tt.
+
+The efficiency bench prints the current left in the PMOS at turn-off, the turn-off margin against the coil current's zero and the drop's slopes into each crossing. With the present core the current left is 7.5 mA at ss_cold and 2.5 V, 28.8 mA at ff_hot and 2.5 V and 47.5 mA at ff_hot and 3.6 V, and the margin is 30.4 ns at ss_cold and 2.5 V, the least over the eight points (`signoff sim signoff/adsr.toml efficiency --corner tt,ss_cold,ss_hot,ff_hot --at vdd=2.5,3.6`). In the startup bench `ready` rises at 96 to 143 us on a rail of 2.14 to 2.25 V, and the rail settles at 2.447 to 2.496 V.
+
+signoff extracts the core once, in Magic's typical wiring style, and uses that netlist at every corner, so a corner's `cap = "high"` reaches only the kit's capacitor devices. The bench `wiring` of `signoff/active_diode.toml` extracts the same layout with Magic in the style of each corner's cap setting (`ngspice(hrhc)` at ss_cold and ss_hot, `ngspice(lrlc)` at ff_hot, the typical style at tt), gives its nets signoff's names by matching the two extractions device by device, and runs the delay deck on that netlist for the project's row delay_wiring_corner, at most 15 ns against a target of 14 ns. At ss_cold and 2.5 V it also runs the turnoff deck once without mismatch on it, which gives 30.37 ns of margin against 31.46 ns with the typical style. The high style adds 17.1% of wiring capacitance to the present core (1468.8 against 1254.8 fF) and the low style takes 7.2% away. The delays below are from `signoff sim signoff/active_diode.toml wiring --corner tt,ss_cold,ss_hot,ff_hot --at vdd=2.5,3.6` on the present circuit; at tt they equal the `delay` bench's, stages and crowbar charge included.
 
 | Corner | Style | 2.5 V | 3.6 V |
 |---|---|---|---|
-| tt | typical | 12.57 ns | 12.89 ns |
-| ss_cold | high | 14.04 ns | 15.95 ns |
-| ss_hot | high | 15.10 ns | 14.81 ns |
-| ff_hot | low | 11.92 ns | 12.19 ns |
-
-On the schematic the comparator takes 6.94 to 8.20 ns of the turn-off, the lock-out and buffers 0.43 to 0.84 ns, and the output stage 0.38 to 0.69 ns. Von runs from 82.5 to 153.9 mV on the extracted core. The efficiency bench prints the current left in the PMOS at turn-off, the turn-off margin against the coil current's zero and the drop's slopes into each crossing; the current left is 6.8 mA at ss_cold and 2.5 V, 28.0 mA at ff_hot and 2.5 V and 44.6 mA at ff_hot and 3.6 V, and the margin is 29.4 ns at ss_cold and 2.5 V, the least over the eight points. In the startup bench `ready` rises at 96 to 143 us on a rail of 2.14 to 2.25 V, and the rail settles at 2.447 to 2.496 V.
+| tt | typical | 11.30 ns | 10.88 ns |
+| ss_cold | high | 12.23 ns | 11.58 ns |
+| ss_hot | high | 13.70 ns | 13.05 ns |
+| ff_hot | low | 10.99 ns | 10.90 ns |
 
 ## Model
 
@@ -202,16 +208,16 @@ The table gives each bench's time from the timed runs named in it, each a `signo
 | drive | `drive --corner tt` | 220 and 290 us at once | 21.9 min | 2199 s | 1 | 37 min |
 | overvoltage | `overvoltage --corner tt,ss_cold` | to the fifth release of shorting, 159 to 169 us | 8.4 min | 502 s | 4 | 33 min |
 | efficiency | `efficiency --corner tt,ss_cold,ss_hot,ff_hot --at vdd=2.5,3.3,3.6` | 20 us | 1.9 min | 108 s | 9 | 16 min |
-| model | `model --corner tt` | the blocks, then 20 us of the model and of the transistors | 4.4 min | 252 s | 4 | 17 min |
+| model | `model --corner tt` | the blocks, then 20 us of the model and of the transistors | 5.7 min | 341 s | 4 | 23 min |
 | turnoff | `turnoff --corner ss_cold --samples 8` | one core | 5.8 s | 5.7 s | 101 | 10 min |
-| delay | `delay --corner ss_cold --at vdd=3.6` (core) | one core | 2.1 min | 129 s | 8 | 17 min |
-| wiring | `wiring --corner ss_cold,tt,ss_hot,ff_hot --at vdd=2.5,3.6` (core) | Magic, then one core | 1.7 min | 106 s | 8 | 14 min |
+| delay | `delay --corner ss_cold --at vdd=3.6` (core) | one core | 2.8 min | 167 s | 8 | 22 min |
+| wiring | `wiring --corner ss_cold --at vdd=3.6` (core) | Magic, then one core | 2.8 min | 169 s | 8 | 23 min |
 | quiescent | `quiescent --corner tt` | 162 us | 0.8 min | 46 s | 2 (one for a fault) | 1.5 min |
 | shorting | `shorting --corner tt --samples 30` | one block | 4.5 s | 3.9 s | 31 | 2 min |
 | bias | `bias --corner tt` | one block | 7 s | 5 s | 4 | 0.3 min |
 | DRC, LVS and extraction | `signoff run signoff/active_diode.toml --only drc,lvs,pex` | | 7 s | 9 s | 2 (one for a fault) | 0.3 min |
 | sizing tables | `python3 sizing/tables.py --jobs 3` | | 3.1 min | 459 s | 1 | 8 min |
 
-The runs add up to about 216 CPU-minutes. The whole circuit's runs take most of it, and their steps are set by the switching edges rather than by a step limit (failure note Step limits and solver options on the whole circuit in doc). The delay deck holds every step to 0.5 ns over its whole run of about 50 us, which is most of the delay, wiring and model benches' time; in a scratch copy at ss_cold and 3.6 V a 5 ns limit with a truncation tolerance of 0.5 took 15 s instead of about 110 s and gave 14.53 ns against 14.67 ns, where 0.25 ns steps gave 14.86 ns.
+The runs add up to about 236 CPU-minutes. The model, delay and wiring benches were timed on the present circuit and the others on the one before its level shifter and output stage changed, whose whole-circuit runs differ from the present one's by a few percent. The whole circuit's runs take most of the time, and their steps are set by the switching edges rather than by a step limit (failure note Step limits and solver options on the whole circuit in doc). The delay deck holds every step to 0.5 ns over its whole run of about 52 us, and that is most of the delay, wiring and model benches' time, 60 CPU-minutes together. In a scratch copy of the present deck at ss_cold and 3.6 V, a 5 ns limit with a truncation tolerance of 0.5 took 19 s of CPU instead of 167 s and gave 10.60 ns of delay and 5.41 ns of turn-on, against 10.61 and 5.32 ns with the deck's steps and 10.71 and 5.41 ns with 0.25 ns steps, with Voff and the crowbar charges within 0.1%.
 
-With these times a list schedule of both configurations' runs in signoff's order, on 8 cores with 6 and 2 of them, ends after about 28 minutes on an idle machine and 31 to 36 minutes with the slowing above, plus about 1.5 minutes for `make` and the unit tests. The clean-clone figures are not measured yet.
+With these times a list schedule of both configurations' runs in signoff's order, on 8 cores with 6 and 2 of them, ends after about 30 minutes on an idle machine and 33 to 38 minutes with the slowing above, plus about 1.5 minutes for `make` and the unit tests. The clean-clone figures are not measured yet.
