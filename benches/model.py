@@ -292,8 +292,11 @@ def comparator(folder, corner, header, netlist, supply):
     except slopes.SlopeError as error:
         raise ExtractError(f"no slopes: {error}") from None
     template = (ROOT / "benches/delay.sp").read_text()
-    # the stages of the turn-off can't be probed in an extracted core
-    printed = run(folder, "delay", delay.deck(template, header, netlist, measured), tolerated=DELAY_STAGES)
+    try:
+        text = delay.deck(template, header, netlist, measured, delay.output_devices(Path(netlist).read_text()))
+    except (OSError, delay.DelayBenchError) as error:
+        raise ExtractError(f"no delay deck: {error}") from None
+    printed = run(folder, "delay", text, tolerated=DELAY_STAGES)
     turn_on, turn_off = 1e-3 * figure(printed, "von_mv"), 1e-3 * figure(printed, "voff_mv")
     if not turn_on > turn_off:
         raise ExtractError(f"Von {turn_on} V is not above Voff {turn_off} V")
