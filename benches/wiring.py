@@ -22,7 +22,7 @@ TURNOFF = ROOT / "benches/turnoff.sp"
 # wiring style of each corner, after its cap setting; tt keeps the typical style that signoff uses
 STYLES = {"tt": "ngspice()", "ss_cold": "ngspice(hrhc)", "ss_hot": "ngspice(hrhc)", "ff_hot": "ngspice(lrlc)"}
 
-DELAY_FIGURES = ("delay_ns", "delay_on_ns", "delay_off_ns", "von_mv", "voff_mv")
+DELAY_FIGURES = ("delay_ns", "delay_on_ns", "delay_off_ns", "von_mv", "voff_mv", "crowbar_on_pc", "crowbar_off_pc")
 TURNOFF_FIGURES = {"early": "turnoff_early", "margin_ns": "turnoff_margin_ns"}
 
 # metal pin and label shapes are on no mask, but Magic takes them for metal
@@ -181,28 +181,57 @@ def wiring_capacitance(text):
 
 
 def devices(text):
-    """Each device's model and sizes, counted, whatever its nets are called."""
-    found = Counter()
+    """Each device in order, as its nets and its model with sizes."""
+    found = []
     for line in lines(text):
         words = line.split(" $ ")[0].split()
         if words[0][0].lower() == "x":
-            sizes = tuple(sorted(word.lower() for word in words if "=" in word))
             nets_and_model = [word for word in words[1:] if "=" not in word]
-            if not nets_and_model:
+            if len(nets_and_model) < 2:
                 raise WiringError(f"can't read '{line}'")
-            found[(nets_and_model[-1].lower(), sizes)] += 1
+            sizes = tuple(sorted(word.lower() for word in words if "=" in word))
+            found.append((nets_and_model[:-1], (nets_and_model[-1].lower(), sizes)))
     return found
 
 
-def same_devices(own, signed):
-    """Refuses an extraction whose devices differ from those of signoff's own, which would be another layout."""
+def signoff_names(own, signed, ports=PORTS):
+    """signoff's name for each net of the own extraction, device by device; both extract one layout, so their devices
+    come in the same order with the same sizes, and any difference refuses the own netlist as another layout."""
     ours, theirs = devices(own), devices(signed)
     if not theirs:
         raise WiringError("signoff's netlist holds no device")
-    if ours != theirs:
-        extra, lacking = sum((ours - theirs).values()), sum((theirs - ours).values())
-        raise WiringError(f"the extraction has {extra} devices that signoff's lacks and lacks {lacking} of its own, "
-                          "so it is not the layout that signoff extracted")
+    if len(ours) != len(theirs):
+        raise WiringError(f"the extraction has {len(ours)} devices and signoff's {len(theirs)}, so it is another layout")
+    names = {}
+    for index, ((nets, kind), (named, named_kind)) in enumerate(zip(ours, theirs)):
+        if kind != named_kind or len(nets) != len(named):
+            raise WiringError(f"device {index} is {kind[0]} {' '.join(kind[1])} here and {named_kind[0]} "
+                              f"{' '.join(named_kind[1])} in signoff's netlist, so it is another layout")
+        for net, name in zip(nets, named):
+            if names.setdefault(net, name) != name:
+                raise WiringError(f"net {net} is both {names[net]} and {name} in signoff's netlist")
+    if len(set(names.values())) != len(names):
+        raise WiringError("two nets of the extraction are one net in signoff's netlist")
+    if wrong := [port for port in ports if names.get(port, port) != port]:
+        raise WiringError(f"port {wrong[0]} is {names[wrong[0]]} in signoff's netlist")
+    return names
+
+
+def renamed(text, names):
+    """A netlist with the nets of its devices and capacitors renamed; other lines as they are."""
+    result = []
+    for line in text.split("\n"):
+        words = line.split()
+        kind = words[0][0].lower() if words else ""
+        if kind == "x":
+            model = max(index for index, word in enumerate(words) if "=" not in word)
+            words[1:model] = [names.get(word, word) for word in words[1:model]]
+            line = " ".join(words)
+        elif kind == "c" and len(words) >= 4:
+            words[1:3] = [names.get(word, word) for word in words[1:3]]
+            line = " ".join(words)
+        result.append(line)
+    return "\n".join(result)
 
 
 def run(folder, name, text):
@@ -236,7 +265,7 @@ def measure(corner, supply, header, signed, folder):
     measured = slopes.slopes(delay.SLOPES, corner, supply)
     signed_text = read(signed, "signoff's netlist")
     text = subcircuit(extract(flat_layout(LAYOUT, folder / "flat.gds"), folder, wiring_style).read_text())
-    same_devices(text, signed_text)
+    text = renamed(text, signoff_names(text, signed_text))
     own, typical = wiring_capacitance(text), wiring_capacitance(signed_text)
     if typical <= 0:
         raise WiringError("signoff's netlist holds no wiring capacitance")
@@ -244,8 +273,13 @@ def measure(corner, supply, header, signed, folder):
 
     core = folder / f"{CELL}.spice"
     core.write_text(text)
-    printed = run(folder, "delay", delay.deck(delay.TEMPLATE.read_text(), header, core, measured))
-    figures |= dict(zip(DELAY_FIGURES, needed(printed, DELAY_FIGURES, "delay")))
+    try:
+        deck_text = delay.deck(delay.TEMPLATE.read_text(), header, core, measured, delay.output_devices(text))
+    except delay.DelayBenchError as error:
+        raise WiringError(f"no delay deck: {error}") from None
+    printed = run(folder, "delay", deck_text)
+    needed(printed, DELAY_FIGURES, "delay")
+    figures |= printed
 
     if (corner, supply) == TURNOFF_POINT:
         both = folder / "core_and_bias.spice"

@@ -75,13 +75,39 @@ def test_wiring_capacitance_adds_every_capacitor():
         wiring.wiring_capacitance(".subckt flat\nC0 gate vss\n.ends\n")
 
 
-def test_devices_compare_by_model_and_size_not_by_net_name():
-    renamed = MAGIC_NETLIST.replace("a_10_20#", "xdriver_pg").replace("a_30_40#", "xcomparator_tail")
-    wiring.same_devices(MAGIC_NETLIST, renamed)
-    with pytest.raises(wiring.WiringError, match="1 devices that signoff's lacks and lacks 1"):
-        wiring.same_devices(MAGIC_NETLIST, renamed.replace("w=2 l=0.5", "w=2 l=1"))
+SIGNOFF_NETLIST = MAGIC_NETLIST.replace("a_10_20#", "xdriver_pg").replace("a_30_40#", "xcomparator_tail").replace(
+    ".subckt flat", ".subckt kanuka_active_diode sense other vout vdd vss ibias ready hold gate")
+
+
+def test_nets_take_signoff_names_device_by_device():
+    names = wiring.signoff_names(MAGIC_NETLIST, SIGNOFF_NETLIST)
+    assert names["a_10_20#"] == "xdriver_pg"
+    assert names["a_30_40#"] == "xcomparator_tail"
+    assert names["gate"] == "gate"
+    text = wiring.renamed(wiring.subcircuit(MAGIC_NETLIST), names)
+    assert "X0 xdriver_pg sense vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.5" in text
+    assert "C1 xdriver_pg sense 0.5f" in text
+    assert "C3 xcomparator_tail vss 0" in text
+    assert "#" not in text
+
+
+def test_another_layout_is_refused():
+    with pytest.raises(wiring.WiringError, match="device 1 is"):
+        wiring.signoff_names(MAGIC_NETLIST, SIGNOFF_NETLIST.replace("w=2 l=0.5", "w=2 l=1"))
+    fewer = "\n".join(line for line in SIGNOFF_NETLIST.split("\n") if not line.startswith("X3"))
+    with pytest.raises(wiring.WiringError, match="4 devices and signoff's 3"):
+        wiring.signoff_names(MAGIC_NETLIST, fewer)
     with pytest.raises(wiring.WiringError, match="no device"):
-        wiring.same_devices(MAGIC_NETLIST, "* empty\n")
+        wiring.signoff_names(MAGIC_NETLIST, "* empty\n")
+
+
+def test_nets_that_signoff_names_otherwise_are_refused():
+    with pytest.raises(wiring.WiringError, match="both"):
+        wiring.signoff_names(MAGIC_NETLIST, SIGNOFF_NETLIST.replace("X1 gate xdriver_pg", "X1 gate xdriver_ng"))
+    with pytest.raises(wiring.WiringError, match="two nets"):
+        wiring.signoff_names(MAGIC_NETLIST, SIGNOFF_NETLIST.replace("xcomparator_tail", "xdriver_pg"))
+    with pytest.raises(wiring.WiringError, match="port hold"):
+        wiring.signoff_names(MAGIC_NETLIST, SIGNOFF_NETLIST.replace(" ready hold vss", " ready xguard_hold vss"))
 
 
 def test_a_missing_figure_fails():
@@ -147,6 +173,6 @@ def test_high_wiring_style_adds_capacitance_to_the_drawn_core(tmp_path):
         folder.mkdir()
         text = wiring.subcircuit(wiring.extract(flat, folder, style).read_text())
         found[name] = wiring.wiring_capacitance(text)
-        wiring.same_devices(text, text)
+        assert wiring.signoff_names(text, text)
     assert 1.05 < found["high"] / found["typical"] < 1.4
     assert 0.6 < found["low"] / found["typical"] < 0.95
