@@ -200,7 +200,7 @@ CI (`.ci/run`) installs what it uses and runs `make test`.
 
 Each bench runs one ngspice thread a run, and every run uses KLU as its sparse solver, which gave the same figures to their printed digits and about 20% less time. The extracted core makes the whole circuit about twice as slow to simulate as its schematic did. signoff starts the rows in the order of the locked limits file, so the whole circuit's four startup runs start only after the efficiency, drive, turn-off and overvoltage runs. `make test` therefore runs both configurations at once: `signoff/adsr.toml` with three quarters of the cores (at least two) and `signoff/active_diode.toml` beside it on the rest (at least one), whose log it prints after the whole circuit's. `.ci/run` passes the machine's core count and prints its own wall time and the CPU time of every process that it ran.
 
-The table gives each bench's time from the timed runs named in it, each a `signoff sim` of this circuit with the extracted core, and the runs that one CI run makes. The machine ran 6 to 10 simulations at once during these runs, which lengthens each by up to a third against an idle machine: the startup run at tt took 915 s of CPU alone and 1210 s beside nine others.
+The table gives each bench's time from the timed run named in it, a `signoff sim signoff/adsr.toml` with the extracted core unless it names the core's configuration, and the runs that one CI run makes. The machine ran 6 to 10 simulations at once during these runs, which lengthens each by up to a third against an idle machine: the startup run at tt took 915 s of CPU alone and 1210 s beside nine others.
 
 | Bench | Timed run | Simulated | Wall per run | CPU per run | Runs | CPU in CI |
 |---|---|---|---|---|---|---|
@@ -210,14 +210,14 @@ The table gives each bench's time from the timed runs named in it, each a `signo
 | efficiency | `efficiency --corner tt,ss_cold,ss_hot,ff_hot --at vdd=2.5,3.3,3.6` | 20 us | 1.9 min | 108 s | 9 | 16 min |
 | model | `model --corner tt` | the blocks, then 20 us of the model and of the transistors | 5.7 min | 341 s | 4 | 23 min |
 | turnoff | `turnoff --corner ss_cold --samples 8` | one core | 5.8 s | 5.7 s | 101 | 10 min |
-| delay | `delay --corner ss_cold --at vdd=3.6` (core) | one core | 2.8 min | 167 s | 8 | 22 min |
-| wiring | `wiring --corner ss_cold --at vdd=3.6` (core) | Magic, then one core | 2.8 min | 169 s | 8 | 23 min |
+| delay | `signoff/active_diode.toml delay --corner ss_cold --at vdd=3.6` | one core | 2.8 min | 167 s | 8 | 22 min |
+| wiring | `signoff/active_diode.toml wiring --corner ss_cold --at vdd=3.6` | Magic, then one core | 2.8 min | 169 s | 8 | 23 min |
 | quiescent | `quiescent --corner tt` | 162 us | 0.8 min | 46 s | 2 (one for a fault) | 1.5 min |
 | shorting | `shorting --corner tt --samples 30` | one block | 4.5 s | 3.9 s | 31 | 2 min |
 | bias | `bias --corner tt` | one block | 7 s | 5 s | 4 | 0.3 min |
-| DRC, LVS and extraction | `signoff run signoff/active_diode.toml --only drc,lvs,pex` | | 7 s | 9 s | 2 (one for a fault) | 0.3 min |
-| sizing tables | `python3 sizing/tables.py --jobs 3` | | 3.1 min | 459 s | 1 | 8 min |
+| DRC, LVS and extraction | `signoff run signoff/active_diode.toml --only drc,lvs,pex`, not a `signoff sim` | | 7 s | 9 s | 2 (one for a fault) | 0.3 min |
+| sizing tables | `python3 sizing/tables.py --jobs 3`, not a `signoff sim` | | 3.1 min | 459 s | 1 | 8 min |
 
-The runs add up to about 236 CPU-minutes. The model, delay and wiring benches were timed on the present circuit and the others on the one before its level shifter and output stage changed, whose whole-circuit runs differ from the present one's by a few percent. The whole circuit's runs take most of the time, and their steps are set by the switching edges rather than by a step limit (failure note Step limits and solver options on the whole circuit in doc). The delay deck holds every step to 0.5 ns over its whole run of about 52 us, and that is most of the delay, wiring and model benches' time, 60 CPU-minutes together. In a scratch copy of the present deck at ss_cold and 3.6 V, a 5 ns limit with a truncation tolerance of 0.5 took 19 s of CPU instead of 167 s and gave 10.60 ns of delay and 5.41 ns of turn-on, against 10.61 and 5.32 ns with the deck's steps and 10.71 and 5.41 ns with 0.25 ns steps, with Voff and the crowbar charges within 0.1%.
+The runs add up to about 236 CPU-minutes. The model, delay and wiring benches were timed on the present circuit, and the others on the circuit before its level shifter and output stage changed. The whole circuit's runs take most of the time, and their steps are set by the switching edges rather than by a step limit (failure note Step limits and solver options on the whole circuit in doc). The delay deck holds every step to 0.5 ns over its whole run of about 52 us, and that is most of the delay, wiring and model benches' time, about 56 CPU-minutes together (the model bench's delay run took 153 s at tt). In a scratch copy of the present deck at ss_cold and 3.6 V, a 5 ns limit with a truncation tolerance of 0.5 took 19 s of CPU instead of 167 s and gave 10.60 ns of delay and 5.41 ns of turn-on, against 10.61 and 5.32 ns with the deck's steps and 10.71 and 5.41 ns with 0.25 ns steps, with Voff within 0.04% and the crowbar charges within 0.4%.
 
 With these times a list schedule of both configurations' runs in signoff's order, on 8 cores with 6 and 2 of them, ends after about 30 minutes on an idle machine and 33 to 38 minutes with the slowing above, plus about 1.5 minutes for `make` and the unit tests. The clean-clone figures are not measured yet.
