@@ -42,7 +42,10 @@ rother otherin other 10
 
 .control
 save v(rail) v(sense) v(gate) v(ready) v(xdut.decision) v(xdut.pull_up) {crowbar_vectors}
-tran 0.5n $&tend uic
+* steps set by a tight truncation error rather than a fixed 0.5 ns, which read the delays 0.1 to
+* 0.15 ns short; these agree with fixed 0.1 ns steps within 0.03 ns in a quarter of the time
+option trtol=0.1 reltol=1e-5
+tran 0.5n $&tend 0 5n uic
 let vd = v(sense) - v(rail)
 
 meas tran readyv find v(ready) at=tready
