@@ -27,20 +27,19 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# every configuration at once: the whole circuit's takes three quarters of the cores and at least two, because
-# signoff starts its rows in the order of the locked limits file and its four startup runs come late; the others
-# run one after another beside it on the rest, at least one, and print their logs after it
+# every configuration at once: the whole circuit's takes every core, because signoff starts its rows in the order
+# of the locked limits file and its four startup runs come late; the others run one after another beside it on a
+# quarter of the cores, at least one, and print their logs after it
 WHOLE_CIRCUIT := signoff/adsr.toml
 OTHER_CONFIGS := $(filter-out $(WHOLE_CIRCUIT),$(CONFIGS))
 OTHER_JOBS = $(shell echo $$(( $(JOBS) / 4 > 1 ? $(JOBS) / 4 : 1 )))
-CIRCUIT_JOBS = $(shell echo $$(( $(JOBS) - $(OTHER_JOBS) > 2 ? $(JOBS) - $(OTHER_JOBS) : 2 )))
 
 signoff:
 	@mkdir -p build
 	@status=0; \
 	( others=0; for config in $(OTHER_CONFIGS); do signoff run $$config -j $(OTHER_JOBS) || others=1; done; exit $$others ) \
 	  > build/signoff_others.log 2>&1 & other=$$!; \
-	signoff run $(WHOLE_CIRCUIT) -j $(CIRCUIT_JOBS) || status=1; \
+	signoff run $(WHOLE_CIRCUIT) -j $(JOBS) || status=1; \
 	wait $$other || status=1; \
 	cat build/signoff_others.log; \
 	exit $$status
