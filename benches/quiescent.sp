@@ -13,127 +13,190 @@ vcontroller vout controller 0
 vsupply supply 0 pwl(0 0 1u {vdd})
 rsupply supply vout 10m
 
-* ac nodes through 1 ohm: both low, then each in turn stepped between the rails and taken above
-* the rail by 0.4 V, past Von; its pmos then carries about 0.17 A with the drop still above Voff
-* the steps are finest around 0.42 of the rail, where the comparator wakes at tt and the inverters on
-* sense draw their crowbar current
-.param settle=5u hold=1.5u step=3u levels=17
-.param t_mid1=30u t_high1={t_mid1 + levels*step} t_low1={t_high1 + 10u} t_mid2={t_low1 + 10u}
-.param t_high2={t_mid2 + levels*step} t_end={t_high2 + 10u}
-.param above={vdd + 0.4}
-vac1 ac1in 0 pwl(0 0 {t_mid1} 0
-+ {t_mid1 + 0*step + 0.1u} {0.30*vdd} {t_mid1 + 1*step} {0.30*vdd}
-+ {t_mid1 + 1*step + 0.1u} {0.35*vdd} {t_mid1 + 2*step} {0.35*vdd}
-+ {t_mid1 + 2*step + 0.1u} {0.375*vdd} {t_mid1 + 3*step} {0.375*vdd}
-+ {t_mid1 + 3*step + 0.1u} {0.3875*vdd} {t_mid1 + 4*step} {0.3875*vdd}
-+ {t_mid1 + 4*step + 0.1u} {0.40*vdd} {t_mid1 + 5*step} {0.40*vdd}
-+ {t_mid1 + 5*step + 0.1u} {0.4125*vdd} {t_mid1 + 6*step} {0.4125*vdd}
-+ {t_mid1 + 6*step + 0.1u} {0.425*vdd} {t_mid1 + 7*step} {0.425*vdd}
-+ {t_mid1 + 7*step + 0.1u} {0.4375*vdd} {t_mid1 + 8*step} {0.4375*vdd}
-+ {t_mid1 + 8*step + 0.1u} {0.45*vdd} {t_mid1 + 9*step} {0.45*vdd}
-+ {t_mid1 + 9*step + 0.1u} {0.4625*vdd} {t_mid1 + 10*step} {0.4625*vdd}
-+ {t_mid1 + 10*step + 0.1u} {0.475*vdd} {t_mid1 + 11*step} {0.475*vdd}
-+ {t_mid1 + 11*step + 0.1u} {0.50*vdd} {t_mid1 + 12*step} {0.50*vdd}
-+ {t_mid1 + 12*step + 0.1u} {0.55*vdd} {t_mid1 + 13*step} {0.55*vdd}
-+ {t_mid1 + 13*step + 0.1u} {0.60*vdd} {t_mid1 + 14*step} {0.60*vdd}
-+ {t_mid1 + 14*step + 0.1u} {0.65*vdd} {t_mid1 + 15*step} {0.65*vdd}
-+ {t_mid1 + 15*step + 0.1u} {0.70*vdd} {t_mid1 + 16*step} {0.70*vdd}
-+ {t_mid1 + 16*step + 0.1u} {0.80*vdd} {t_mid1 + 17*step} {0.80*vdd}
-+ {t_high1 + 1u} {above} {t_low1} {above} {t_low1 + 1u} 0 {t_end} 0)
+* ac nodes: both low, then each in turn stepped up between the rails, taken 0.4 V above the rail, past
+* Von, where its pmos carries about 0.17 A with the drop still above Voff, and stepped down again
+* the coarse pass steps 0.0125 of the rail from 0.2 to 0.8 of it; the fine pass then steps 0.0001 of the
+* rail across the coarse step where the current jumps up and the one where it drops, upward and downward
+.param start=30u dwell=0.5u average=0.1u step=0.0125 count=49 above=10u rest=5u
+.param rising_first1=0.2 falling_first1=0.8 rising_first2=0.2 falling_first2=0.8
+.param rising_span={count*dwell} node_span={2*count*dwell + above + rest}
+.param above_level={1 + 0.4/vdd}
+.func ac_level(e, rising_first, falling_first) = e < 0 ? 0
++ : e < rising_span ? rising_first + step*floor(e/dwell)
++ : e < rising_span + above ? above_level
++ : e < 2*rising_span + above ? falling_first - step*floor((e - rising_span - above)/dwell)
++ : 0
+bac1 ac1step 0 v = {vdd}*ac_level(time - start, rising_first1, falling_first1)
+bac2 ac2step 0 v = {vdd}*ac_level(time - start - node_span, rising_first2, falling_first2)
+
+* edges of 5 ns, then 1 ohm of source
+rsmooth1 ac1step ac1smooth 1k
+csmooth1 ac1smooth 0 5p
+eac1 ac1in 0 ac1smooth 0 1
 rac1 ac1in ac1 1
-vac2 ac2in 0 pwl(0 0 {t_mid2} 0
-+ {t_mid2 + 0*step + 0.1u} {0.30*vdd} {t_mid2 + 1*step} {0.30*vdd}
-+ {t_mid2 + 1*step + 0.1u} {0.35*vdd} {t_mid2 + 2*step} {0.35*vdd}
-+ {t_mid2 + 2*step + 0.1u} {0.375*vdd} {t_mid2 + 3*step} {0.375*vdd}
-+ {t_mid2 + 3*step + 0.1u} {0.3875*vdd} {t_mid2 + 4*step} {0.3875*vdd}
-+ {t_mid2 + 4*step + 0.1u} {0.40*vdd} {t_mid2 + 5*step} {0.40*vdd}
-+ {t_mid2 + 5*step + 0.1u} {0.4125*vdd} {t_mid2 + 6*step} {0.4125*vdd}
-+ {t_mid2 + 6*step + 0.1u} {0.425*vdd} {t_mid2 + 7*step} {0.425*vdd}
-+ {t_mid2 + 7*step + 0.1u} {0.4375*vdd} {t_mid2 + 8*step} {0.4375*vdd}
-+ {t_mid2 + 8*step + 0.1u} {0.45*vdd} {t_mid2 + 9*step} {0.45*vdd}
-+ {t_mid2 + 9*step + 0.1u} {0.4625*vdd} {t_mid2 + 10*step} {0.4625*vdd}
-+ {t_mid2 + 10*step + 0.1u} {0.475*vdd} {t_mid2 + 11*step} {0.475*vdd}
-+ {t_mid2 + 11*step + 0.1u} {0.50*vdd} {t_mid2 + 12*step} {0.50*vdd}
-+ {t_mid2 + 12*step + 0.1u} {0.55*vdd} {t_mid2 + 13*step} {0.55*vdd}
-+ {t_mid2 + 13*step + 0.1u} {0.60*vdd} {t_mid2 + 14*step} {0.60*vdd}
-+ {t_mid2 + 14*step + 0.1u} {0.65*vdd} {t_mid2 + 15*step} {0.65*vdd}
-+ {t_mid2 + 15*step + 0.1u} {0.70*vdd} {t_mid2 + 16*step} {0.70*vdd}
-+ {t_mid2 + 16*step + 0.1u} {0.80*vdd} {t_mid2 + 17*step} {0.80*vdd}
-+ {t_high2 + 1u} {above} {t_end} {above})
+rsmooth2 ac2step ac2smooth 1k
+csmooth2 ac2smooth 0 5p
+eac2 ac2in 0 ac2smooth 0 1
 rac2 ac2in ac2 1
 
 vreference reference 0 {vref}
 rreference reference vref 10k
 
-.csparam settle={settle} hold={hold} step={step} levels={levels} t_mid1={t_mid1} t_high1={t_high1} t_low1={t_low1} t_mid2={t_mid2} t_high2={t_high2} t_end={t_end}
+.csparam start={start} dwell={dwell} average={average} step={step} count={count} above={above}
+.csparam rising_span={rising_span} node_span={node_span} lowest={rising_first1} highest={falling_first1}
 
 .control
 save v(vout) v(ac1) v(ac2) v(gate1) v(gate2) v(ready) i(vcontroller)
+
+* coarse pass
 * every state is static, so the step may grow to 10 ns between the edges, whose own truncation error
-* keeps the lock-out's feedback; every current agrees with 1 ns steps to six digits at tt
+* keeps the lock-out's feedback
+let t_end = start + 2*node_span
 tran 1n $&t_end 0 10n
 
-* each state averaged over its last settle seconds, each step between the rails over its last hold
-let from = t_mid1 - settle
-meas tran low_a avg i(vcontroller) from=from to=t_mid1
-let from = t_low1 - settle
-meas tran high1_a avg i(vcontroller) from=from to=t_low1
-let from = t_end - settle
-meas tran high2_a avg i(vcontroller) from=from to=t_end
+let from = start - 5u
+meas tran low_a avg i(vcontroller) from=from to=start
+let worst_a = low_a
+set worst_state = "both ac nodes low"
 
-* a failed measure keeps its old value, so each step starts from a value no step can give
-let mid1_a = 0
-let mid2_a = 0
-let k = 0
-while k lt levels
-  let level_to = t_mid1 + (k + 1)*step
-  let level_from = level_to - hold
-  let level_a = -1
-  meas tran level_a avg i(vcontroller) from=level_from to=level_to
-  if level_a lt 0
-    echo Error: no current on the step from $&level_from s
+* each pmos must conduct above the rail, and the state counts over its last 5 us
+let node = 0
+while node lt 2
+  let above_to = start + node*node_span + rising_span + above
+  let above_from = above_to - 5u
+  meas tran above_a avg i(vcontroller) from=above_from to=above_to
+  let probe = above_to - 0.1u
+  if node eq 0
+    meas tran gate_high find v(gate1) at=probe
+  else
+    meas tran gate_high find v(gate2) at=probe
+  end
+  meas tran rail_high find v(vout) at=probe
+  if gate_high ge 0.5*rail_high
+    echo Error: the pmos of ac node $&node does not conduct above the rail
     quit 1
   end
-  let mid1_a = max(mid1_a, level_a)
-  let level_ua = level_a*1e6
-  echo ac1 step $&k: $&level_ua uA
-  let level_to = t_mid2 + (k + 1)*step
-  let level_from = level_to - hold
-  let level_a = -1
-  meas tran level_a avg i(vcontroller) from=level_from to=level_to
-  if level_a lt 0
-    echo Error: no current on the step from $&level_from s
-    quit 1
+  if above_a gt worst_a
+    let worst_a = above_a
+    set worst_state = "an ac node 0.4 V above the rail"
   end
-  let mid2_a = max(mid2_a, level_a)
-  let level_ua = level_a*1e6
-  echo ac2 step $&k: $&level_ua uA
-  let k = k + 1
+  let node = node + 1
 end
 
-* a state above the rail counts only while its pmos conducts
-let probe = t_low1 - 0.1u
-meas tran gate1_high find v(gate1) at=probe
-let probe = t_end - 0.1u
-meas tran gate2_high find v(gate2) at=probe
-meas tran rail_high find v(vout) at=probe
-let gate1_on = gate1_high lt 0.5*rail_high
-let gate2_on = gate2_high lt 0.5*rail_high
-if gate1_on eq 0
-  echo Error: the pmos of ac1 does not conduct above the rail
-  quit 1
+* passes in the order ac1 up, ac1 down, ac2 up, ac2 down; each step counts over its last average
+* the first level of each fine window is the coarse level before the largest change of current
+let window = vector(4)*0
+let pass = 0
+while pass lt 4
+  let node = floor(pass/2)
+  let falling = pass - 2*node
+  let first_to = start + node*node_span + falling*(rising_span + above)
+  let change_best = -1
+  let previous_a = 0
+  let k = 0
+  while k lt count
+    let level_to = first_to + (k + 1)*dwell
+    let level_from = level_to - average
+    let level_a = -1
+    meas tran level_a avg i(vcontroller) from=level_from to=level_to
+    if level_a lt 0
+      echo Error: no current on the step from $&level_from s
+      quit 1
+    end
+    let level = lowest + step*k
+    let change = level_a - previous_a
+    if falling
+      let level = highest - step*k
+      let change = previous_a - level_a
+    end
+    if level_a gt worst_a
+      let worst_a = level_a
+      set worst_state = "pass $&pass, coarse step at $&level of the rail"
+    end
+    if k gt 0
+      if change gt change_best
+        let change_best = change
+        let window[pass] = level - step
+        if falling
+          let window[pass] = level + step
+        end
+      end
+    end
+    let previous_a = level_a
+    let k = k + 1
+  end
+  let change_ua = change_best*1e6
+  let first = window[pass]
+  echo pass $&pass: largest change $&change_ua uA, fine window from $&first of the rail
+  let pass = pass + 1
 end
-if gate2_on eq 0
-  echo Error: the pmos of ac2 does not conduct above the rail
-  quit 1
+set coarse_worst = "$&worst_a"
+set low = "$&low_a"
+let first = window[0]
+set rising1 = "$&first"
+let first = window[1]
+set falling1 = "$&first"
+let first = window[2]
+set rising2 = "$&first"
+let first = window[3]
+set falling2 = "$&first"
+
+* fine pass
+alterparam start=15u
+alterparam step=0.0001
+alterparam count=126
+alterparam above=2u
+alterparam rising_first1=$rising1
+alterparam falling_first1=$falling1
+alterparam rising_first2=$rising2
+alterparam falling_first2=$falling2
+reset
+save v(vout) v(ac1) v(ac2) v(gate1) v(gate2) v(ready) i(vcontroller)
+let t_end = start + 2*node_span
+tran 1n $&t_end 0 10n
+
+let worst_a = $coarse_worst
+let pass = 0
+while pass lt 4
+  let node = floor(pass/2)
+  let falling = pass - 2*node
+  let first_to = start + node*node_span + falling*(rising_span + above)
+  let first = $rising1
+  if pass eq 1
+    let first = $falling1
+  end
+  if pass eq 2
+    let first = $rising2
+  end
+  if pass eq 3
+    let first = $falling2
+  end
+  let k = 0
+  while k lt count
+    let level_to = first_to + (k + 1)*dwell
+    let level_from = level_to - average
+    let level_a = -1
+    meas tran level_a avg i(vcontroller) from=level_from to=level_to
+    if level_a lt 0
+      echo Error: no current on the fine step from $&level_from s
+      quit 1
+    end
+    if level_a gt worst_a
+      let worst_a = level_a
+      let level = first + step*k
+      if falling
+        let level = first - step*k
+      end
+      set worst_state = "pass $&pass, fine step at $&level of the rail"
+    end
+    let k = k + 1
+  end
+  let pass = pass + 1
 end
 
-let low_ua = low_a*1e6
-let mid1_ua = mid1_a*1e6
-let high1_ua = high1_a*1e6
-let mid2_ua = mid2_a*1e6
-let high2_ua = high2_a*1e6
-let iq_ua = max(max(max(low_ua, mid1_ua), max(high1_ua, mid2_ua)), high2_ua)
-print low_ua mid1_ua high1_ua mid2_ua high2_ua iq_ua
+echo worst state: $worst_state
+let low_ua = $low*1e6
+let iq_ua = worst_a*1e6
+print low_ua iq_ua
 .endc
 .end
