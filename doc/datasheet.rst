@@ -39,7 +39,7 @@ Pins
    * - ac1, ac2
      - inout
      - pickup
-     - -0.7 V to vout + 0.3 V
+     - -0.7 V to a drain-junction drop above vout
      - the parallel-tuned pickup (L2, C2 across ac1 and ac2)
    * - vout
      - output
@@ -265,8 +265,8 @@ Move to SKY130
      - ``g5v0d10v5``: 5.0 V across the gate oxide, 10.5 V drain to source
      - the kit's device name
    * - Peak against the limits
-     - the rail peaks at 3.785 V at twice the strong drive, and the ac nodes swing from -0.7 V to 0.3 V above the rail, so no gate or drain sees more than about 4.1 V
-     - overvoltage bench, extracted core; pin ranges
+     - The rail peaks at 3.785 V at twice the strong drive. The ac nodes rise above the rail until the power PMOS drain junctions conduct. They rise most at the onset of shorting, when ``hold`` turns a conducting PMOS off and the coil current flows through its drain junction into the rail and the substrate until ``short_gate`` closes.
+     - overvoltage bench, extracted core
    * - Gate oxide
      - 11.75 nm (``toxe`` of the 5 V PMOS), 2.94 fF/um2
      - the kit's model file of ``pfet_g5v0d10v5``

@@ -47,7 +47,7 @@ The macro's pins are those of `kanuka_rectifier`:
 
 | Pin | Direction | Domain | Range | Driven or loaded by |
 |---|---|---|---|---|
-| ac1, ac2 | inout | pickup | -0.7 V to vout + 0.3 V | the parallel-tuned pickup (L2, C2) |
+| ac1, ac2 | inout | pickup | -0.7 V to a drain-junction drop above vout | the parallel-tuned pickup (L2, C2) |
 | vout | output | rail | 2.5 to 3.6 V in operation, at most 4.0 V | 220 nF and the load; supplies the controller |
 | vss | ground | | 0 V | substrate and the low-side pair |
 | vref | input | rail | 1.2 V | the reference of the chip, through 10 kohm in the benches |
