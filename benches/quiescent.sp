@@ -72,13 +72,14 @@ while node lt 2
     meas tran gate_high find v(gate2) at=probe
   end
   meas tran rail_high find v(vout) at=probe
+  let node_number = node + 1
   if gate_high ge 0.5*rail_high
-    echo Error: the pmos of ac node $&node does not conduct above the rail
+    echo Error: the pmos of ac$&node_number does not conduct above the rail
     quit 1
   end
   if above_a gt worst_a
     let worst_a = above_a
-    set worst_state = "an ac node 0.4 V above the rail"
+    set worst_state = "ac$&node_number above the rail"
   end
   let node = node + 1
 end
@@ -90,6 +91,11 @@ let pass = 0
 while pass lt 4
   let node = floor(pass/2)
   let falling = pass - 2*node
+  let node_number = node + 1
+  set direction = "up"
+  if falling
+    set direction = "down"
+  end
   let first_to = start + node*node_span + falling*(rising_span + above)
   let change_best = -1
   let previous_a = 0
@@ -111,7 +117,7 @@ while pass lt 4
     end
     if level_a gt worst_a
       let worst_a = level_a
-      set worst_state = "pass $&pass, coarse step at $&level of the rail"
+      set worst_state = "ac$&node_number stepped $direction, coarse step at $&level of the rail"
     end
     if k gt 0
       if change gt change_best
@@ -127,7 +133,7 @@ while pass lt 4
   end
   let change_ua = change_best*1e6
   let first = window[pass]
-  echo pass $&pass: largest change $&change_ua uA, fine window from $&first of the rail
+  echo ac$&node_number stepped $direction: largest change $&change_ua uA, fine window from $&first of the rail
   let pass = pass + 1
 end
 set coarse_worst = "$&worst_a"
@@ -160,6 +166,11 @@ let pass = 0
 while pass lt 4
   let node = floor(pass/2)
   let falling = pass - 2*node
+  let node_number = node + 1
+  set direction = "up"
+  if falling
+    set direction = "down"
+  end
   let first_to = start + node*node_span + falling*(rising_span + above)
   let first = $rising1
   if pass eq 1
@@ -187,7 +198,7 @@ while pass lt 4
       if falling
         let level = first - step*k
       end
-      set worst_state = "pass $&pass, fine step at $&level of the rail"
+      set worst_state = "ac$&node_number stepped $direction, fine step at $&level of the rail"
     end
     let k = k + 1
   end

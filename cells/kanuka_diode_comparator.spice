@@ -15,11 +15,17 @@ xmcassink cbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 nf=1 ad=0.87 
 xmcasoff cbias awake vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wake on the input
-* awake only while sense is above about 0.42 of the rail at tt, so the idle comparator of the pair
-* draws only its bias branches; long inverter devices keep the crowbar current small while sense
-* rests near that level
-xmwakep asleep inp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmwaken asleep inp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* a schmitt trigger, so asleep stays within 0.2 V of a rail until it snaps and no level of sense holds
+* the stages after it partly on; at tt it wakes at 0.374 of the rail and sleeps at 0.273, and the
+* controller's worst state there is 245.0 uA, on the step of sense where it snaps
+* long pmos keep the awake comparator's stack current small and the pull-up weak against the feedback
+xmwakep1 wake_upper inp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwakep2 asleep inp wake_upper vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwakepfeed vss asleep wake_upper vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 2/1 against the 0.42/4 feedback sets the wake level; the upper device is 1/1 for a fast wake
+xmwaken1 wake_lower inp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmwaken2 asleep inp wake_lower vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmwakenfeed vdd asleep wake_lower vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmawakep awake asleep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmawaken awake asleep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

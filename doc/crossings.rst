@@ -72,20 +72,20 @@ The table comes from ``make crossings JOBS=4`` on this circuit, with the core ex
      - trip 3.760 V, release 3.627 V
      - trip 3.765 V, release 3.618 V
    * - quiescent
-     - controller current 220.4 uA
-     - controller current 232.8 uA
-     - controller current 276.8 uA
-     - controller current 189.6 uA
+     - controller current 226.5 uA
+     - controller current 232.6 uA
+     - controller current 279.3 uA
+     - controller current 217.2 uA
    * - delay at 2.5 V
-     - Von 122.4 mV, Voff 77.8 mV, delay 12.56 ns
-     - Von 119.7 mV, Voff 68.1 mV, delay 12.58 ns
-     - Von 111.0 mV, Voff 60.8 mV, delay 11.34 ns
-     - Von 126.2 mV, Voff 80.7 mV, delay 13.95 ns
+     - Von 122.5 mV, Voff 77.4 mV, delay 11.30 ns
+     - Von 119.8 mV, Voff 67.8 mV, delay 11.59 ns
+     - Von 111.0 mV, Voff 60.4 mV, delay 10.18 ns
+     - Von 126.2 mV, Voff 80.4 mV, delay 12.72 ns
    * - delay at 3.6 V
-     - Von 109.8 mV, Voff 79.2 mV, delay 13.76 ns
-     - Von 109.0 mV, Voff 68.1 mV, delay 12.29 ns
-     - Von 100.8 mV, Voff 57.9 mV, delay 11.12 ns
-     - Von 118.5 mV, Voff 75.4 mV, delay 15.47 ns
+     - Von 109.9 mV, Voff 78.6 mV, delay 11.21 ns
+     - Von 109.3 mV, Voff 67.8 mV, delay 10.85 ns
+     - Von 100.8 mV, Voff 57.4 mV, delay 9.60 ns
+     - Von 118.5 mV, Voff 75.1 mV, delay 12.88 ns
    * - startup
      - t90 119.0 us, ready 96.3 us, rail at ready 2.051 V
      - t90 127.5 us, ready 146.9 us, rail at ready 2.264 V
@@ -147,10 +147,10 @@ The efficiency run at each crossing also prints the current left in the PMOS at 
 Findings
 --------
 
-At every crossing the bias loop started within 2.9 us with one crossing of its settled current and at most 2.6% overshoot, shorting tripped at 3.760 to 3.765 V and released at 3.618 to 3.627 V, the rail rose from zero to 90% of its settled value within 128 us, and every efficiency run held its point with one pulse a half cycle, at 90.4 to 92.9%, with a reverse charge of at most 3.3e-5% and the PMOS off at least 39.7 ns ahead of the coil current's zero. Both trip points of the core stayed above zero at both output points (Voff 57.9 to 80.7 mV). One figure missed a limit of the specification at a crossing with the former core; it and each departure from the locked corners are below.
+At every crossing the bias loop started within 2.9 us with one crossing of its settled current and at most 2.6% overshoot, shorting tripped at 3.760 to 3.765 V and released at 3.618 to 3.627 V, the rail rose from zero to 90% of its settled value within 128 us, and every efficiency run held its point with one pulse a half cycle, at 90.4 to 92.9%, with a reverse charge of at most 3.3e-5% and the PMOS off at least 39.7 ns ahead of the coil current's zero. Both trip points of the core stayed above zero at both output points (Voff 57.4 to 80.4 mV). One figure missed a limit of the specification at a crossing with the former core; it and each departure from the locked corners are below.
 
-- **Delay at ff with high passives and 3.6 V.** With the former level shifter the delay bench gave 15.47 ns here, above the 15 ns of the specification's delay row, all of it in the turn-off (turn-on 6.48 ns), and 13.95 ns at 2.5 V. The comparator took 14 ns of the turn-off, because fast NMOS lower the reference's follower stack while high passives raise its resistor, so the bias bench gives 4.93 uA at this crossing against 5.26 to 7.15 uA over the locked corners, and the shifter's keeper fought the pull-down with the whole rail. The keepers are now limited to a mirror of the reference (failure note Level shifter fight at the high rail), and the delay bench on the present extracted core gives 12.86 ns at 3.6 V and 12.68 ns at 2.5 V (``signoff sim crossings/crossings.toml delay --corner ff_high_hot --at vdd=2.5,3.6``, at this table's drop slopes). The delay runs of the other crossings with the present core gave 11.17 and 11.22 ns at sf_27, 10.78 and 11.46 ns at fs_27 and 9.48 and 10.00 ns at ss_low_cold (3.6 and 2.5 V), with Voff of 57.4 to 80.4 mV and at most 0.31 pC of crowbar charge in an edge. The rest of this table was not rerun.
-- **Quiescent at ss with low passives.** The controller draws 276.8 uA at ss_low_cold and 2.5 V in the wake state, 1.28 times the reference current of tt for the same reason as above. The specification states its 250 uA at tt and 3.3 V only, so the figure is not judged, but a user who sizes the supply from 250 uA should take it.
+- **Delay at ff with high passives and 3.6 V.** With the former level shifter the delay bench gave 15.47 ns here, above the 15 ns of the specification's delay row, all of it in the turn-off (turn-on 6.48 ns), and 13.95 ns at 2.5 V. The comparator took 14 ns of the turn-off, because fast NMOS lower the reference's follower stack while high passives raise its resistor, so the bias bench gives 4.93 uA at this crossing against 5.26 to 7.15 uA over the locked corners, and the shifter's keeper fought the pull-down with the whole rail. The keepers are now limited to a mirror of the reference (failure note Level shifter fight at the high rail). The delay and quiescent rows of the table above come from the present circuit, with the Schmitt-trigger wake stage (failure note Quiescent current in the comparator's wake band), extracted: ``signoff sim crossings/crossings.toml delay --corner sf_27,fs_27,ss_low_cold,ff_high_hot --at vdd=2.5,3.6`` at this table's drop slopes, and ``signoff sim crossings/crossings.toml quiescent`` at the same corners. The delay runs gave at most 0.30 pC of crowbar charge in an edge. The rest of this table was not rerun.
+- **Quiescent at ss with low passives.** The controller draws 279.3 uA at ss_low_cold and 2.5 V with an ac node above the rail and its PMOS on, and 276.8 uA at most with it between the rails, 1.28 times the reference current of tt for the same reason as above. The specification states its 250 uA at tt and 3.3 V only, so the figure is not judged, but a user who sizes the supply from 250 uA should take it.
 - **Later start-up.** At fs_27 ``ready`` rises at 146.9 us and at ss_low_cold at 129.7 us, after the rail has passed 90% of its settled value (127.5 and 114.0 us), because the bias bench puts the ready level at 2.33 V at both crossings, against 2.10 to 2.12 V at ff_high_hot and sf_27. The passive phase carries the rail to 90% at every crossing, well within the 200 us of the specification.
 - **Ready at sf.** ``ready`` rises at 96.3 us on a 2.051 V rail at sf_27, close to the 2.116 V that the bias bench gives there (the first cut raised it on a 1.80 V rail), and it held low after the supply step at every crossing.
-- **Quiescent stepping.** Each PMOS conducts with its ac node 0.4 V above the rail at every crossing, and the worst state at every crossing is a step between the rails where the comparator wakes.
+- **Quiescent stepping.** Each PMOS conducts with its ac node 0.4 V above the rail at every crossing. The worst state is a fine step of ac2 going up across its wake at sf_27, fs_27 and ff_high_hot, and the conducting state at ss_low_cold.

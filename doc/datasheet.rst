@@ -85,7 +85,7 @@ Operation
 
 From zero the pickup charges the rail through the PMOS body diodes and the low-side pair. While ``ready`` is low each PMOS gate follows the opposite ac node, and a reverse guard pulls the gate to the rail whenever its ac node is below the rail, so the bridge carries no reverse current. ``ready`` rises once the bias current is above half its value and the rail above about 2.2 V at tt, and falls below about 1.8 V.
 
-Once ``ready`` is high, each comparator wakes while its ac node is above about 0.42 of the rail and compares the drop across its PMOS with its two trip points. It turns the PMOS on at Von and off at Voff, both above zero, and a lock-out allows one pulse a half cycle. A sleeping comparator keeps only its bias branches.
+Once ``ready`` is high, each comparator wakes as its ac node rises past about 0.37 of the rail, sleeps as it falls below about 0.27 of it, and while awake compares the drop across its PMOS with its two trip points. It turns the PMOS on at Von and off at Voff, both above zero, and a lock-out allows one pulse a half cycle. A sleeping comparator keeps only its bias branches.
 
 When the rail passes the shorting trip, the shorting comparator raises ``hold``, which turns both PMOS off, and then ``short_gate``, which shorts both ac nodes to ground. The rail falls on its load to the release level and the cycle repeats.
 
@@ -203,9 +203,9 @@ The transistor figures come from ``signoff run`` of ``signoff/adsr.toml`` and ``
      - at most 10 us
      - schematic
    * - Controller current
-     - tt, 3.3 V, the worst static state (an ac node at 0.425 of the rail)
+     - tt, 3.3 V, the worst state: an ac node stepped up to 0.3737 of the rail, the step on which the wake stage snaps (241.5 uA at most once settled)
      -
-     - 243.4 uA
+     - 245.0 uA
      -
      - at most 250 uA
      - extracted core
@@ -224,7 +224,7 @@ The transistor figures come from ``signoff run`` of ``signoff/adsr.toml`` and ``
      - at most 3 points
      - model against extracted core
 
-The current left in a PMOS at its turn-off is 6.8 mA at ss, -40 C and 2.5 V and 44.6 mA at ff, 85 C and 3.6 V; it charges the tank capacitor and is not lost. At the crossings outside the locked corners (sf and fs at 27 C, ss with low passives at -40 C, ff with high passives at 85 C) every figure above holds except the turn-off delay at ff with high passives and 3.6 V, 15.47 ns, and the controller current at ss with low passives and 2.5 V is 276.8 uA (Crossings outside CI).
+The current left in a PMOS at its turn-off is 6.8 mA at ss, -40 C and 2.5 V and 44.6 mA at ff, 85 C and 3.6 V; it charges the tank capacitor and is not lost. At the crossings outside the locked corners (sf and fs at 27 C, ss with low passives at -40 C, ff with high passives at 85 C) every figure above holds (the delay at most 12.88 ns, at ff with high passives and 3.6 V), and the controller current at ss with low passives and 2.5 V is 279.3 uA (Crossings outside CI).
 
 Curves
 ------
@@ -245,7 +245,7 @@ Shorting at twice the strong drive with 1 mA, tt (overvoltage bench): the rail s
 
 .. image:: kanuka_active_diode_layout.png
 
-The layout of the core (``layout/kanuka_active_diode.py``): 165.4 by 90.3 um, 15,448 um2, with the input pair and the fold sources in common centroid with dummies, the latch units interleaved on one centroid, guard rings, and the thick-oxide marker over every device. DRC finds no error in Magic or KLayout and netgen matches it to the schematic.
+The layout of the core (``layout/kanuka_active_diode.py``): 138.8 by 77.8 um, 10,807 um2, with the input pair and the fold sources in common centroid with dummies, the latch units interleaved on one centroid, guard rings, and the thick-oxide marker over every device. DRC finds no error in Magic or KLayout and netgen matches it to the schematic.
 
 Passive bridge
 --------------

@@ -121,7 +121,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - With one ac node held between the rails where its comparator wakes, the awake comparator and the crowbar current of the inverters on ``sense`` draw more than 250 uA at tt and 3.3 V. The quiescent bench held the node at half the rail, just below the wake level, so the row passed.
      - serious
      - Confirmed: a scratch DC sweep of the extracted core at tt, 3.3 V stays above 250 uA from 1.90 to 2.28 V of ac1. The quiescent bench now steps each ac node from 0.30 to 0.80 of the rail and judges the worst step. Both inverters on ``sense`` are now long and weak (0.42/2 um), which moves the wake to about 0.42 of the rail at tt and leaves little crowbar current (failure note Quiescent current in the comparator's wake band).
-     - Row quiescent, extracted core (``signoff sim signoff/adsr.toml quiescent --corner tt``): 279.7 uA at 0.60 of the rail before the fix, 244.1 uA at the worst step after it, and 60.3 uA with both nodes at vss; 246.0 uA at 0.44 of the rail in a clean-clone run without the bias block's shunts, before A2 to A4 were mended, and 243.4 uA at 0.425 of the rail in the clean-clone run of the final circuit.
+     - Row quiescent, extracted core (``signoff sim signoff/adsr.toml quiescent --corner tt``): 279.7 uA at 0.60 of the rail before the fix, 244.1 uA at the worst step after it, and 60.3 uA with both nodes at vss; 246.0 uA at 0.44 of the rail in a clean-clone run without the bias block's shunts, before A2 to A4 were mended, and 243.4 uA at 0.425 of the rail in a later clean-clone run; C1 found a band that those steps missed.
    * - A2
      - The fold switches sit in the fold sources' source leads. As they close at wake, the step couples through the fold sources' gate capacitance onto ``ibias`` and pulls the mirror's source-gate voltage down by 170 to 230 mV for about 150 ns, while the turn-on follows the wake by 34 to 62 ns. The delay bench wakes the core at least 130 ns ahead and does not see it.
      - erodes a margin
@@ -157,5 +157,10 @@ The plan was reviewed before design work by reading the specification and the pl
      - minor
      - The output devices form ``kanuka_output_stage``, instanced in ``kanuka_active_diode``, so their gate nets ``pull_up`` and ``pull_down`` are nets of the top cell and keep their names in the extraction. The deck probes ``xdut.pull_up``, and ``may_fail`` is gone: ``comparator_ns`` uses ``decision``, also a top-level net, whose crossing lies between the input's and the gate's, which the bench requires anyway. ``benches/delay.py`` finds the output devices in the run's netlist by their nets to measure the crowbar charge.
      - Every extracted delay run prints ``buffer_ns`` (0.61 to 1.20 ns) and ``driver_ns`` (0.32 to 0.61 ns); ``tests/test_delay.py`` finds the devices in a hierarchical and a flat netlist and checks a known crowbar charge in ngspice.
+   * - C1
+     - Steps of 0.0125 of the rail missed a 6 mV band above the wake level, with ``asleep`` mid-rail: 309.4 uA at tt.
+     - serious
+     - Schmitt-trigger wake stage; the quiescent bench steps 0.0001 of the rail across each transition.
+     - Row quiescent: 245.0 uA.
 
 The review of A1 to A5 also found no false pulse from the wake or the sleep while ``sense`` stays below the rail (ss_cold and ff_hot, with fast edges and at twice the strong drive), a start-up of the new reference in 2.22 us at ss_cold with one crossing and 5.9% overshoot after a dip, and both comparators asleep with ``hold`` leading ``short_gate`` through the shorting phase.

@@ -568,18 +568,23 @@ def comparator():
     buffer_pull = pmos("mbufp2", buffer.x, 6000, 500, "vdd decision", "outb")
     # side b's keeper mlimitb 8/1 on ibias just past the buffers, which keep shiftb the shorter
     limit_b = pmos("mlimitb", buffer_pull.right + GAP, 8000, 1000, "keepb vdd", "ibias")
-    # wake inverters mwaken 0.42/2 and mawaken 0.42/0.5 under mwakep 0.42/2 and mawakep 1/0.5
-    wake = nmos("mwaken", limit_b.right + GAP, 420, 2000, "asleep vss", "sense")
-    awake = nmos("mawaken", wake.right + GAP, 420, 500, "vss awake", "asleep")
-    wake_pull = pmos("mwakep", wake.x, 420, 2000, "asleep vdd", "sense")
+    # wake trigger: mwaken2 1/1 and mwaken1 2/1 as two fingers of 1 on one diffusion, then mwakenfeed 0.42/4, under
+    # mwakep1 0.42/4, then mwakep2 and mwakepfeed 0.42/4 sharing wake_upper; each feedback drain rises to the
+    # channel side of the other row's ring, so the feedback devices stand 100 and 200 further right, where their
+    # stubs pass clear of the other row's contacts; then the awake inverter mawaken 0.42/0.5 under mawakep 1/0.5
+    wake = nmos("wake_nmos", limit_b.right + GAP, 1000, 1000, "asleep wake_lower vss wake_lower", "sense sense sense")
+    wake_feed = nmos("mwakenfeed", wake.right + GAP + 100, 420, 4000, "vdd wake_lower", "asleep")
+    wake_pull = pmos("mwakep1", wake.x, 420, 4000, "vdd wake_upper", "sense")
+    wake_pull_feed = pmos("wake_pmos", wake_pull.right + GAP + 200, 420, 4000, "asleep wake_upper vss", "sense asleep")
+    awake = nmos("mawaken", max(wake_feed.right, wake_pull_feed.right) + GAP, 420, 500, "vss awake", "asleep")
     awake_pull = pmos("mawakep", awake.x, 1000, 500, "vdd awake", "asleep")
     # cascode bias mcasref 0.9/2 and mcasoff 1/0.5, awake beside mawakep
     cascode_off = pmos("mcasoff", awake_pull.right + GAP, 1000, 500, "vdd cbias", "awake")
     cascode_reference = pmos("mcasref", cascode_off.right + GAP, 900, 2000, "cbias vdd", "cbias")
 
-    nmos_rows = [nbias_left, nbias_mirror, nbias_right, tail, tail_switch, pair_left, pair, pair_right, latch, latch_right, shifter_left_sink, shifter, shifter_right_sink, reset, buffer1, buffer, wake, awake]
+    nmos_rows = [nbias_left, nbias_mirror, nbias_right, tail, tail_switch, pair_left, pair, pair_right, latch, latch_right, shifter_left_sink, shifter, shifter_right_sink, reset, buffer1, buffer, wake, wake_feed, awake]
     pmos_rows = [ibias_left, ibias_mirror, ibias_right, cascode_reference, cascode_off, fold, cascode1, cascode2, limit_a, shifter_left, pull_a, pull_b,
-                 shifter_right, limit_b, buffer1_pull, buffer_pull, wake_pull, awake_pull]
+                 shifter_right, limit_b, buffer1_pull, buffer_pull, wake_pull, wake_pull_feed, awake_pull]
     right = max(row.right for row in nmos_rows + pmos_rows) + GAP
     lower = Ring("comparator_nmos", "nfet", nmos_rows, left=x - GAP, right=right).draw()
     upper = Ring("comparator_pmos", "pfet", pmos_rows, left=x - GAP, right=right).draw()
@@ -587,6 +592,7 @@ def comparator():
     # tracks from the nmos side up; where contacts of the two rows face each other, the nmos net lies lower
     track = {
         "tailswitch": 0, "latcha": 0, "asleep": 0,  # nmos nets, next to their row
+        "wake_lower": 1,
         "nbias": 1, "tail": 1, "shifta": 1, "outb": 1,  # shifta between the latch nodes, which move apart
         "vout": 2, "latchb": 2, "decision": 2,  # latchb under the cascode's drain
         "sense": 3,  # the pair's gates, under the fold drains that face them
@@ -595,8 +601,12 @@ def comparator():
         "fold1": 6, "fold2": 7,  # together between the shields
         "ibias": 9, "cbias": 10, "awake": 11,  # pmos nets, next to their row
         "keepa": 12,  # over latcha, which faces it at mlimita
+        "wake_upper": 12,
     }
     track = {net: level(COMPARATOR_CHANNEL, index) for net, index in track.items()}
+    # the wake trigger's feedback drains land on the channel side of the other row's ring
+    track["vdd"] = sum(upper.side(upper.top)) // 2
+    track["vss"] = sum(lower.side(lower.top)) // 2
     # fold1 and fold2 span the same length between vdd shields, and the upper shield keeps ibias off fold2
     fold_ends = [("fold1", FOLD_SPAN[0]), ("fold1", FOLD_SPAN[1]), ("fold2", FOLD_SPAN[0]), ("fold2", FOLD_SPAN[1])]
     channel("comparator", lower.terminals() + upper.terminals(), track, fold_ends + [("ibias", IBIAS_PORT), ("sense", SENSE_RISER), ("decision", DECISION_RISER)])
@@ -813,7 +823,7 @@ def driver_channel(terminals):
 
 
 # supplies: met3 buses up both sides, met2 bars across over every supply strap
-CELL_LEFT, CELL_RIGHT = -1000, 126000
+CELL_LEFT, CELL_RIGHT = -1000, 137820
 BUSES = [("vss", CELL_LEFT, CELL_LEFT + BUS), ("vdd", CELL_LEFT + BUS + 400, CELL_LEFT + 2 * BUS + 400),
          ("vdd", CELL_RIGHT - 2 * BUS - 400, CELL_RIGHT - BUS - 400), ("vss", CELL_RIGHT - BUS, CELL_RIGHT)]
 

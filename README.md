@@ -41,7 +41,7 @@ The whole circuit is hand-written transistor schematics with a bench for every t
 
 The comparator's latch swings only one gate-source voltage, so a level shifter lifts it to the rail. Its cross-coupled keepers source through PMOS mirrors of the comparator's reference, so the latch-driven pull-down fights a current that follows the latch's own and not the rail, and the turn-off at 3.6 V is now no slower than at 2.5 V. The gate driver's pull-up and pull-down gates are each three stages from the on latch, and each is cross-locked on the other output device's gate: the output PMOS drives only once the output NMOS gate is below an NMOS threshold, and the output NMOS only once the output PMOS gate is within a PMOS threshold of the rail. A falling decision releases the output NMOS two stages after the comparator, ahead of the pull-up, so the break-before-make costs the turn-off little. The output devices form `kanuka_output_stage`, whose gate nets `pull_up` and `pull_down` are nets of the core's top cell, so the delay bench probes them by the same name on the schematic and on the extraction.
 
-Each comparator wakes when its own `sense` passes about 0.42 of the rail (at tt) and sleeps below it, keeping only its bias branches, so only one comparator of the pair draws its full current at any time; a sleeping comparator's output reads as off. It sleeps by turning its cascodes off, which leaves its fold sources at zero drain-source voltage with their gates and sources where they are, so a wake does not disturb the bias that the turn-on needs. Its reference comes from the bias block: wide followers on a stack held at 1.63 gate-source voltages of a weakly inverted NMOS put about 0.5 V across a `res_high_po`, which holds the comparator's current within 0.86 to 1.16 of typical over the corners, where the loop current alone falls to 0.6 of typical at ss_cold, and keeps it within 2% of its 2.5 V value down to a 2.0 V rail at ss_cold, so the comparators keep their speed while the rail climbs in start-up.
+Each comparator wakes when its own `sense` rises past 0.374 of the rail and sleeps when it falls below 0.273 of it (at tt), keeping only its bias branches, so only one comparator of the pair draws its full current at any time; a sleeping comparator's output reads as off. The wake stage is a Schmitt trigger, whose output stays within 0.2 V of its rail until it snaps, so no level of `sense` holds the stages that it switches partly on. It sleeps by turning its cascodes off, which leaves its fold sources at zero drain-source voltage with their gates and sources where they are, so a wake does not disturb the bias that the turn-on needs. Its reference comes from the bias block: wide followers on a stack held at 1.63 gate-source voltages of a weakly inverted NMOS put about 0.5 V across a `res_high_po`, which holds the comparator's current within 0.86 to 1.16 of typical over the corners, where the loop current alone falls to 0.6 of typical at ss_cold, and keeps it within 2% of its 2.5 V value down to a 2.0 V rail at ss_cold, so the comparators keep their speed while the rail climbs in start-up.
 
 The macro's pins are those of `kanuka_rectifier`:
 
@@ -73,11 +73,11 @@ Each row below names its source. The core (`kanuka_active_diode`) is simulated f
 | shorting_trip | 3.6 to 4.0 V over 30 samples | 3.733 to 3.794 V | tt | schematic | met |
 | startup | at most 200 us | 133.5 us (110.0 to 133.5 us) | ss_hot | extracted core | met |
 | bias_startup | at most 10 us | 3.16 us (1.76 to 3.16 us) | ss_cold | schematic | met |
-| quiescent | at most 250 uA | 243.4 uA | tt, 3.3 V, an ac node at 0.425 of the rail | extracted core | met |
+| quiescent | at most 250 uA | 245.0 uA | tt, 3.3 V, ac1 stepped up to 0.3737 of the rail, the step on which the wake stage snaps (241.5 uA at most once settled) | extracted core | met |
 | efficiency_stretch | at least 82% | 92.3% | tt, 3.3 V | extracted core | met (stretch) |
 | model_agreement | at most 3 points | 0.07 points (0.02 to 0.07) | ss_hot, 2.5 V | model against the extracted core | met |
 
-DRC finds no error in Magic or KLayout, netgen matches the layout to the schematic, and the core covers 15,448 um2. The planted faults are caught: an opened latch bar in the layout fails LVS, a third Moff unit in the latch fails turn_off_nominal, and comparator reference resistors drawn 100 um long instead of 122 um fail quiescent (on a patched copy the quiescent bench gave 285.3 uA at tt).
+DRC finds no error in Magic or KLayout, netgen matches the layout to the schematic, and the core covers 10,807 um2. The planted faults are caught: an opened latch bar in the layout fails LVS, a third Moff unit in the latch fails turn_off_nominal, and comparator reference resistors drawn 100 um long instead of 122 um fail quiescent (on a patched copy the quiescent bench gave 286.1 uA at tt).
 
 The table of results above predates the level shifter's limited keepers and the output stage's break-before-make. The delay of the present circuit comes from `signoff sim signoff/active_diode.toml delay --corner tt,ss_cold,ss_hot,ff_hot --at vdd=2.5,3.6`, on the schematic (`--schematic`, no wire loads) and on the core extracted from its present layout, where the extraction adds 2.6 to 3.1 ns.
 
@@ -88,7 +88,7 @@ The table of results above predates the level shifter's limited keepers and the 
 | ss_hot | 9.55 ns | 12.67 ns | 9.03 ns | 12.02 ns |
 | ff_hot | 8.53 ns | 11.36 ns | 8.14 ns | 11.27 ns |
 
-On the extracted core the turn-on takes 5.32 to 10.59 ns, longest at ss_hot and 2.5 V, where the project's targets of 12.5 ns of turn-off and 10 ns of turn-on are missed (failure note Turn-off and turn-on targets at ss_hot and 2.5 V). The comparator takes 9.68 to 10.86 ns of the turn-off, the lock-out and buffers 0.61 to 1.20 ns and the output stage 0.32 to 0.61 ns, Von runs from 82.5 to 153.9 mV and Voff from 47.4 to 101.2 mV, and the charge through the output device that should be off is 0.033 to 0.067 pC in a turn-off and 0.12 to 0.31 pC in a turn-on. The drawing before the last change of the shift nodes' tracks, within 0.06 ns of these delays, gives 100 of 100 samples early at ss_cold with 8.76 ns of margin less three standard deviations (`signoff sim signoff/adsr.toml turnoff --corner ss_cold --samples 100`), 88.8 to 94.0% of efficiency with one pulse a half cycle at every corner and point, and 243.39 uA of quiescent current at tt.
+On the extracted core the turn-on takes 5.32 to 10.59 ns, longest at ss_hot and 2.5 V, where the project's targets of 12.5 ns of turn-off and 10 ns of turn-on are missed (failure note Turn-off and turn-on targets at ss_hot and 2.5 V). The comparator takes 9.68 to 10.86 ns of the turn-off, the lock-out and buffers 0.61 to 1.20 ns and the output stage 0.32 to 0.61 ns, Von runs from 82.5 to 153.9 mV and Voff from 47.4 to 101.2 mV, and the charge through the output device that should be off is 0.033 to 0.067 pC in a turn-off and 0.12 to 0.31 pC in a turn-on. The drawing before the last change of the shift nodes' tracks, within 0.06 ns of these delays, gives 100 of 100 samples early at ss_cold with 8.76 ns of margin less three standard deviations (`signoff sim signoff/adsr.toml turnoff --corner ss_cold --samples 100`), and 88.8 to 94.0% of efficiency with one pulse a half cycle at every corner and point.
 
 The efficiency bench prints the current left in the PMOS at turn-off, the turn-off margin against the coil current's zero and the drop's slopes into each crossing. With the present core the current left is 7.5 mA at ss_cold and 2.5 V, 28.8 mA at ff_hot and 2.5 V and 47.5 mA at ff_hot and 3.6 V, and the margin is 30.4 ns at ss_cold and 2.5 V, the least over the eight points (`signoff sim signoff/adsr.toml efficiency --corner tt,ss_cold,ss_hot,ff_hot --at vdd=2.5,3.6`). In the startup bench `ready` rises at 96 to 143 us on a rail of 2.14 to 2.25 V, and the rail settles at 2.447 to 2.496 V.
 
