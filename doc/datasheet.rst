@@ -106,9 +106,9 @@ The transistor figures come from ``signoff run`` of ``signoff/adsr.toml`` and ``
      - Source
    * - Efficiency
      - 10 mA, 2.5 and 3.6 V, every corner
-     - 88.7%
-     - 90.7% (2.5 V), 92.6% (3.6 V)
-     - 93.9%
+     - 88.6%
+     - 90.6% (2.5 V), 92.5% (3.6 V)
+     - 93.8%
      - at least 75%
      - extracted core
    * - Reverse charge
@@ -128,22 +128,22 @@ The transistor figures come from ``signoff run`` of ``signoff/adsr.toml`` and ``
    * - Rail at the weak and the strong drive
      - tt, 10 mA
      -
-     - 2.478 V, 3.579 V
+     - not measured in that run, whose drive bench ran past its time-out
      -
      - within 1% of 2.5 and 3.6 V
      - extracted core
    * - Turn-off delay
      - input crossing to 50% of the power gate, every corner and rail
-     - 12.41 ns
-     - 12.57 ns (2.5 V)
-     - 14.67 ns
+     - 10.75 ns
+     - 11.41 ns (2.5 V)
+     - 12.77 ns
      - at most 15 ns
      - extracted core
    * - Turn-off threshold Voff
      - slow ramp, every corner and rail
-     - 47.9 mV
-     - 72.1 mV (2.5 V)
-     - 101.5 mV
+     - 47.4 mV
+     - 71.7 mV (2.5 V)
+     - 101.2 mV
      - above 0
      - extracted core
    * - Turn-on threshold Von
@@ -161,17 +161,17 @@ The transistor figures come from ``signoff run`` of ``signoff/adsr.toml`` and ``
      - at least 0.98
      - extracted core
    * - Turn-off margin
-     - same samples: mean 29.9 ns, 7.2 ns rms
-     - 15.0 ns
-     - 29.9 ns
+     - same samples: mean 31.4 ns, 6.9 ns rms
+     - 12.0 ns
+     - 31.4 ns
      -
-     - mean less 3 sigma above 0 (8.3 ns)
+     - mean less 3 sigma above 0 (10.7 ns)
      - extracted core
    * - Rail peak
      - twice the strong drive, 1 mA, every corner
-     - 3.767 V
+     - 3.774 V
      -
-     - 3.785 V
+     - 3.788 V
      - at most 4.0 V
      - extracted core
    * - Shorting trip
@@ -190,9 +190,9 @@ The transistor figures come from ``signoff run`` of ``signoff/adsr.toml`` and ``
      - schematic
    * - Start-up to 90% of the settled rail
      - weak drive, 10 mA, every corner
-     - 110.0 us
-     - 118.5 us
-     - 133.5 us
+     - 109.0 us
+     - 117.5 us
+     - 132.0 us
      - at most 200 us
      - extracted core
    * - Bias start-up
@@ -218,13 +218,13 @@ The transistor figures come from ``signoff run`` of ``signoff/adsr.toml`` and ``
      - extracted core
    * - Model agreement
      - efficiency at 10 mA, every corner
-     - 0.02 points
+     - 0.21 points
      -
-     - 0.07 points
+     - 0.23 points
      - at most 3 points
      - model against extracted core
 
-The current left in a PMOS at its turn-off is 6.8 mA at ss, -40 C and 2.5 V and 44.6 mA at ff, 85 C and 3.6 V; it charges the tank capacitor and is not lost. At the crossings outside the locked corners (sf and fs at 27 C, ss with low passives at -40 C, ff with high passives at 85 C) every figure above holds (the delay at most 12.88 ns, at ff with high passives and 3.6 V), and the controller current at ss with low passives and 2.5 V is 279.3 uA (Crossings outside CI).
+The current left in a PMOS at its turn-off is 7.6 mA at ss, -40 C and 2.5 V and 47.6 mA at ff, 85 C and 3.6 V; it charges the tank capacitor and is not lost. At the crossings outside the locked corners (sf and fs at 27 C, ss with low passives at -40 C, ff with high passives at 85 C) every figure above holds (the delay at most 12.88 ns, at ff with high passives and 3.6 V), and the controller current at ss with low passives and 2.5 V is 279.3 uA (Crossings outside CI).
 
 Curves
 ------
@@ -265,7 +265,7 @@ Move to SKY130
      - ``g5v0d10v5``: 5.0 V across the gate oxide, 10.5 V drain to source
      - the kit's device name
    * - Peak against the limits
-     - The rail peaks at 3.785 V at twice the strong drive. The ac nodes rise above the rail until the power PMOS drain junctions conduct. They rise most at the onset of shorting, when ``hold`` turns a conducting PMOS off and the coil current flows through its drain junction into the rail and the substrate until ``short_gate`` closes.
+     - The rail peaks at 3.788 V at twice the strong drive. The ac nodes rise above the rail until the power PMOS drain junctions conduct. They rise most at the onset of shorting, when ``hold`` turns a conducting PMOS off and the coil current flows through its drain junction into the rail and the substrate until ``short_gate`` closes.
      - overvoltage bench, extracted core
    * - Gate oxide
      - 11.75 nm (``toxe`` of the 5 V PMOS), 2.94 fF/um2

@@ -54,52 +54,55 @@ The macro's pins are those of `kanuka_rectifier`:
 
 ## Results
 
-Each row below names its source. The core (`kanuka_active_diode`) is simulated from its extracted layout, capacitance only, in every bench that uses it, so every whole-circuit row and both core configurations judge the extracted core; the other blocks are schematics with junction areas. Only model_agreement comes from the model, set against the extracted core. A limit is the specification's. The figures come from `signoff run` of both configurations in a clean clone with an empty HOME (`.ci/run`) of the commit before the one that wrote this paragraph, which changed only documents and the pending list; both configurations gave SIGNOFF PASS, and the open items of the project's own stand in `signoff/pending`. signoff's own table words every row "met on the schematic" even where the core is extracted.
+Each row below names its source. The core (`kanuka_active_diode`) is simulated from its extracted layout, capacitance only, in every bench that uses it, so every whole-circuit row and both core configurations judge the extracted core; the other blocks are schematics with junction areas. Only model_agreement comes from the model, set against the extracted core. A limit is the specification's. The figures come from `signoff run` of both configurations in a clean clone with an empty HOME (`.ci/run`) of the commit that made the wake stage a Schmitt trigger. `signoff/active_diode.toml` gave SIGNOFF PASS. `signoff/adsr.toml` gave SIGNOFF FAIL, because its drive bench had not finished within its 60-minute time-out on a machine that ran every simulation about 2.3 times slower than the one the run-time table below was first made on; every row that it measured was met. The open items of the project's own stand in `signoff/pending`. signoff's own table words every row "met on the schematic" even where the core is extracted.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| efficiency | at least 75% | 88.7% (88.7 to 93.9%) | ff_hot, 2.5 V | extracted core | met |
+| efficiency | at least 75% | 88.6% (88.6 to 93.8%) | ff_hot, 2.5 V | extracted core | met |
 | reverse_charge | at most 2% | 3.3e-5% | ff_hot, 3.6 V | extracted core | met |
 | one_pulse | exactly 1 | 1 | every corner and point | extracted core | met |
-| weak_rail | 2.475 to 2.525 V | 2.478 V | tt | extracted core | met |
-| strong_rail | 3.564 to 3.636 V | 3.579 V | tt | extracted core | met |
+| weak_rail | 2.475 to 2.525 V | not measured (time-out) | tt | extracted core | open |
+| strong_rail | 3.564 to 3.636 V | not measured (time-out) | tt | extracted core | open |
 | turn_off_yield | at least 0.98 of 100 samples | 1.00 | ss_cold | extracted core | met |
-| turn_off_margin (project) | mean less 3 sigma above 0 | 8.3 ns (29.9 ns mean, 7.2 ns rms, 15.0 ns least) | ss_cold | extracted core | met |
-| turn_off_nominal (project) | early without mismatch | 1 (30.2 ns of margin) | ss_cold | extracted core | met |
-| delay | at most 15 ns | 14.67 ns (12.41 to 14.67 ns) | ss_cold, 3.6 V | extracted core | met |
-| delay_stretch | at most 8 ns | 14.67 ns | ss_cold, 3.6 V | extracted core | missed (stretch) |
-| voff_positive (project) | above 0 | 47.9 mV (47.9 to 101.5 mV) | ss_cold, 3.6 V | extracted core | met |
-| overvoltage | at most 4.0 V | 3.785 V (3.767 to 3.785 V) | ss_cold | extracted core | met |
+| turn_off_margin (project) | mean less 3 sigma above 0 | 10.7 ns (31.4 ns mean, 6.9 ns rms, 12.0 ns least) | ss_cold | extracted core | met |
+| turn_off_nominal (project) | early without mismatch | 1 (31.4 ns of margin) | ss_cold | extracted core | met |
+| delay | at most 15 ns | 12.77 ns (10.75 to 12.77 ns) | ss_hot, 2.5 V | extracted core | met |
+| delay_stretch | at most 8 ns | 12.77 ns | ss_hot, 2.5 V | extracted core | missed (stretch) |
+| voff_positive (project) | above 0 | 47.4 mV (47.4 to 101.2 mV) | ss_cold, 3.6 V | extracted core | met |
+| crowbar_off (project) | at most 1 pC | 0.065 pC (0.031 to 0.065 pC) | ff_hot, 3.6 V | extracted core | met |
+| crowbar_on (project) | at most 1 pC | 0.30 pC (0.12 to 0.30 pC) | ff_hot, 3.6 V | extracted core | met |
+| delay_wiring_corner (project) | at most 15 ns | 13.79 ns (10.99 to 13.79 ns) | ss_hot, 2.5 V | extracted core, wiring of the corner | met |
+| overvoltage | at most 4.0 V | 3.788 V (3.774 to 3.788 V) | ss_cold | extracted core | met |
 | shorting_trip | 3.6 to 4.0 V over 30 samples | 3.733 to 3.794 V | tt | schematic | met |
-| startup | at most 200 us | 133.5 us (110.0 to 133.5 us) | ss_hot | extracted core | met |
+| startup | at most 200 us | 132.0 us (109.0 to 132.0 us) | ss_hot | extracted core | met |
 | bias_startup | at most 10 us | 3.16 us (1.76 to 3.16 us) | ss_cold | schematic | met |
 | quiescent | at most 250 uA | 245.0 uA | tt, 3.3 V, ac1 stepped up to 0.3737 of the rail, the step on which the wake stage snaps (241.5 uA at most once settled) | extracted core | met |
-| efficiency_stretch | at least 82% | 92.3% | tt, 3.3 V | extracted core | met (stretch) |
-| model_agreement | at most 3 points | 0.07 points (0.02 to 0.07) | ss_hot, 2.5 V | model against the extracted core | met |
+| efficiency_stretch | at least 82% | 92.2% | tt, 3.3 V | extracted core | met (stretch) |
+| model_agreement | at most 3 points | 0.23 points (0.21 to 0.23) | tt, 3.3 V | model against the extracted core | met |
 
 DRC finds no error in Magic or KLayout, netgen matches the layout to the schematic, and the core covers 10,807 um2. The planted faults are caught: an opened latch bar in the layout fails LVS, a third Moff unit in the latch fails turn_off_nominal, and comparator reference resistors drawn 100 um long instead of 122 um fail quiescent (on a patched copy the quiescent bench gave 286.1 uA at tt).
 
-The table of results above predates the level shifter's limited keepers and the output stage's break-before-make. The delay of the present circuit comes from `signoff sim signoff/active_diode.toml delay --corner tt,ss_cold,ss_hot,ff_hot --at vdd=2.5,3.6`, on the schematic (`--schematic`, no wire loads) and on the core extracted from its present layout, where the extraction adds 2.6 to 3.1 ns.
+The delay bench of the same run gives these turn-off and turn-on delays on the extracted core.
 
-| Corner | Schematic, 2.5 V | Extracted, 2.5 V | Schematic, 3.6 V | Extracted, 3.6 V |
+| Corner | Turn-off, 2.5 V | Turn-on, 2.5 V | Turn-off, 3.6 V | Turn-on, 3.6 V |
 |---|---|---|---|---|
-| tt | 8.40 ns | 11.30 ns | 8.10 ns | 10.88 ns |
-| ss_cold | 8.16 ns | 11.23 ns | 7.96 ns | 10.61 ns |
-| ss_hot | 9.55 ns | 12.67 ns | 9.03 ns | 12.02 ns |
-| ff_hot | 8.53 ns | 11.36 ns | 8.14 ns | 11.27 ns |
+| tt | 11.41 ns | 8.50 ns | 10.99 ns | 6.00 ns |
+| ss_cold | 11.38 ns | 8.14 ns | 10.75 ns | 5.41 ns |
+| ss_hot | 12.77 ns | 10.59 ns | 12.11 ns | 7.45 ns |
+| ff_hot | 11.48 ns | 8.75 ns | 11.36 ns | 6.40 ns |
 
-On the extracted core the turn-on takes 5.32 to 10.59 ns, longest at ss_hot and 2.5 V, where the project's targets of 12.5 ns of turn-off and 10 ns of turn-on are missed (failure note Turn-off and turn-on targets at ss_hot and 2.5 V). The comparator takes 9.68 to 10.86 ns of the turn-off, the lock-out and buffers 0.61 to 1.20 ns and the output stage 0.32 to 0.61 ns, Von runs from 82.5 to 153.9 mV and Voff from 47.4 to 101.2 mV, and the charge through the output device that should be off is 0.033 to 0.067 pC in a turn-off and 0.12 to 0.31 pC in a turn-on. The drawing before the last change of the shift nodes' tracks, within 0.06 ns of these delays, gives 100 of 100 samples early at ss_cold with 8.76 ns of margin less three standard deviations (`signoff sim signoff/adsr.toml turnoff --corner ss_cold --samples 100`), and 88.8 to 94.0% of efficiency with one pulse a half cycle at every corner and point.
+At ss_hot and 2.5 V the project's targets of 12.5 ns of turn-off and 10 ns of turn-on are missed (failure note Turn-off and turn-on targets at ss_hot and 2.5 V). The comparator takes 9.82 to 10.98 ns of the turn-off, the lock-out and buffers 0.60 to 1.18 ns and the output stage 0.33 to 0.61 ns, and Von runs from 82.5 to 153.9 mV.
 
-The efficiency bench prints the current left in the PMOS at turn-off, the turn-off margin against the coil current's zero and the drop's slopes into each crossing. With the present core the current left is 7.5 mA at ss_cold and 2.5 V, 28.8 mA at ff_hot and 2.5 V and 47.5 mA at ff_hot and 3.6 V, and the margin is 30.4 ns at ss_cold and 2.5 V, the least over the eight points (`signoff sim signoff/adsr.toml efficiency --corner tt,ss_cold,ss_hot,ff_hot --at vdd=2.5,3.6`). In the startup bench `ready` rises at 96 to 143 us on a rail of 2.14 to 2.25 V, and the rail settles at 2.447 to 2.496 V.
+The efficiency bench prints the current left in the PMOS at turn-off, the turn-off margin against the coil current's zero and the drop's slopes into each crossing. The current left is 7.6 mA at ss_cold and 2.5 V, 29.0 mA at ff_hot and 2.5 V and 47.6 mA at ff_hot and 3.6 V, and the margin is 30.4 ns at ss_cold and 2.5 V, the least over the nine points. In the startup bench `ready` rises at 96 to 141 us on a rail of 2.15 to 2.24 V, and the rail settles at 2.444 to 2.493 V.
 
-signoff extracts the core once, in Magic's typical wiring style, and uses that netlist at every corner, so a corner's `cap = "high"` reaches only the kit's capacitor devices. The bench `wiring` of `signoff/active_diode.toml` extracts the same layout with Magic in the style of each corner's cap setting (`ngspice(hrhc)` at ss_cold and ss_hot, `ngspice(lrlc)` at ff_hot, the typical style at tt), gives its nets signoff's names by matching the two extractions device by device, and runs the delay deck on that netlist for the project's row delay_wiring_corner, at most 15 ns against a target of 14 ns. At ss_cold and 2.5 V it also runs the turnoff deck once without mismatch on it, which gives 30.37 ns of margin against 31.46 ns with the typical style. The high style adds 17.1% of wiring capacitance to the present core (1468.8 against 1254.8 fF) and the low style takes 7.2% away. The delays below are from `signoff sim signoff/active_diode.toml wiring --corner tt,ss_cold,ss_hot,ff_hot --at vdd=2.5,3.6` on the present circuit; at tt they equal the `delay` bench's, stages and crowbar charge included.
+signoff extracts the core once, in Magic's typical wiring style, and uses that netlist at every corner, so a corner's `cap = "high"` reaches only the kit's capacitor devices. The bench `wiring` of `signoff/active_diode.toml` extracts the same layout with Magic in the style of each corner's cap setting (`ngspice(hrhc)` at ss_cold and ss_hot, `ngspice(lrlc)` at ff_hot, the typical style at tt), gives its nets signoff's names by matching the two extractions device by device, and runs the delay deck on that netlist for the project's row delay_wiring_corner, at most 15 ns against a target of 14 ns. At ss_cold and 2.5 V it also runs the turnoff deck once without mismatch on it, which gives 30.37 ns of margin against 31.43 ns with the typical style. The high style adds 16.8% of wiring capacitance to the present core (1513.8 against 1296.5 fF) and the low style takes 7.0% away. The turn-off delays of the same run are below; at tt they equal the `delay` bench's.
 
 | Corner | Style | 2.5 V | 3.6 V |
 |---|---|---|---|
-| tt | typical | 11.30 ns | 10.88 ns |
-| ss_cold | high | 12.23 ns | 11.58 ns |
-| ss_hot | high | 13.70 ns | 13.05 ns |
-| ff_hot | low | 10.99 ns | 10.90 ns |
+| tt | typical | 11.41 ns | 10.99 ns |
+| ss_cold | high | 12.36 ns | 11.69 ns |
+| ss_hot | high | 13.79 ns | 13.11 ns |
+| ff_hot | low | 11.11 ns | 10.99 ns |
 
 ## Model
 
@@ -117,25 +120,25 @@ The `model` bench takes the parameters at its own corner and vdd from block simu
 | pnp_saturation, pnp_emission | the drain PNPs of `tests/cases`, through 1 and 30 mA of emitter current | 16.8 fA, 1.143 | 8.1e-5 fA, 1.141 |
 | pnp_beta | collector over base current at 30 mA | 10.2 | 8.63 |
 | low_saturation, low_emission | the low-side drains of the bridge, through 10 uA and 1 mA | 171 pA, 1.414 | 374 fA, 1.524 |
-| turn_on_v, turn_off_v | the delay deck's slow ramp, extracted core | 112.5, 71.6 mV | 91.3, 49.2 mV |
-| turn_on_delay, turn_off_delay | the delay deck at the corner's drop slopes, extracted core | 6.31, 12.66 ns | 7.95, 12.85 ns |
+| turn_on_v, turn_off_v | the delay deck's slow ramp, extracted core | 112.6, 71.1 mV | 91.3, 48.7 mV |
+| turn_on_delay, turn_off_delay | the delay deck at the corner's drop slopes, extracted core | 6.47, 11.06 ns | 8.14, 11.38 ns |
 | idle_current | the controller with both ac nodes at vss | 61.1 uA | 47.7 uA |
 | awake_current | the increase with one ac node at 0.8 of the rail, the mean of both sides | 174.4 uA | 151.9 uA |
-| gate_charge | the supply's charge over a pulse of the extracted core and its PMOS, less that over a pulse with hold high | 34.7 pC | 24.9 pC |
+| gate_charge | the supply's charge over a pulse of the extracted core and its PMOS, less that over a pulse with hold high | 28.4 pC | 19.5 pC |
 | short_trip_v, short_release_v | the shorting deck | 3.765, 3.621 V | 3.768, 3.619 V |
 
 | Corner | Model | Extracted core | Difference | Wall time of the bench |
 |---|---|---|---|---|
-| tt, 3.3 V | 92.32% | 92.29% | 0.03 points | 7.3 to 8.6 min |
-| ss_cold, 2.5 V | 92.30% | 92.28% | 0.02 points | 5.9 to 7.0 min |
-| ss_hot, 2.5 V | 90.05% | 89.98% | 0.07 points | 6.7 min |
-| ff_hot, 3.6 V | 91.25% | 91.19% | 0.06 points | 8.3 min |
+| tt, 3.3 V | 92.45% | 92.22% | 0.23 points | 10.1 min |
+| ss_cold, 2.5 V | 92.40% | 92.19% | 0.21 points | 10.1 min |
+| ss_hot, 2.5 V | 90.12% | 89.91% | 0.21 points | 9.9 min |
+| ff_hot, 3.6 V | 91.34% | 91.12% | 0.22 points | 10.1 min |
 
-At tt the model's PMOS conduction loss is 1.02 mW against the transistors' 1.00 mW and its low-side loss 0.80 mW against 0.80 mW, from the waveforms of the two runs; at none of the four corners does either run carry measurable current in the drain PNPs. The current left in the PMOS at turn-off is less in the model (36 against 45 mA at ff_hot, 6.2 against 6.8 mA at ss_cold), and it charges the tank capacitor in both.
+The figures above come from the clean-clone run of the Results. The model keeps one level, 0.42 of the rail, for the wake, the sleep and the lock-out's re-arm, where the transistors wake at 0.374 and sleep at 0.273 of the rail at tt. In runs of the circuit before its wake stage became a Schmitt trigger, at tt the model's PMOS conduction loss was 1.02 mW against the transistors' 1.00 mW and its low-side loss 0.80 mW against 0.80 mW, from the waveforms of the two runs, and at none of the four corners did either run carry measurable current in the drain PNPs. The current left in the PMOS at turn-off was less in the model (36 against 45 mA at ff_hot, 6.2 against 6.8 mA at ss_cold), and it charges the tank capacitor in both.
 
 ## Waveforms
 
-`make plots` draws these from one run each of the benches named below, on the transistor circuit with the extracted core. Each plot names its bench and corner.
+`make plots` draws these from one run each of the benches named below, on the transistor circuit with the extracted core. Each plot names its bench and corner. The plots and the figures beside them come from runs of the circuit before its wake stage became a Schmitt trigger and were not redrawn. In the clean-clone run of the Results the startup bench at tt brings `ready` up at 108.9 us on a 2.15 V rail and settles the rail at 2.473 V (t90 117.5 us), and the efficiency bench at ss_cold and 2.5 V leaves 7.6 mA in the PMOS at turn-off.
 
 ![Start-up at tt](doc/startup_tt.png)
 
@@ -212,12 +215,14 @@ The table gives each bench's time from the timed run named in it, a `signoff sim
 | turnoff | `turnoff --corner ss_cold --samples 8` | one core | 5.8 s | 5.7 s | 101 | 10 min |
 | delay | `signoff/active_diode.toml delay --corner ss_cold --at vdd=3.6` | one core | 2.8 min | 167 s | 8 | 22 min |
 | wiring | `signoff/active_diode.toml wiring --corner ss_cold --at vdd=3.6` | Magic, then one core | 2.8 min | 169 s | 8 | 23 min |
-| quiescent | `quiescent --corner tt` | 162 us | 0.8 min | 46 s | 2 (one for a fault) | 1.5 min |
+| quiescent | `quiescent --corner tt`, on the present circuit | a coarse pass of 158 us, then a fine pass of 281 us | 5.6 min | 338 s | 2 (one for a fault) | 11 min |
 | shorting | `shorting --corner tt --samples 30` | one block | 4.5 s | 3.9 s | 31 | 2 min |
 | bias | `bias --corner tt` | one block | 7 s | 5 s | 4 | 0.3 min |
 | DRC, LVS and extraction | `signoff run signoff/active_diode.toml --only drc,lvs,pex`, not a `signoff sim` | | 7 s | 9 s | 2 (one for a fault) | 0.3 min |
 | sizing tables | `python3 sizing/tables.py --jobs 3`, not a `signoff sim` | | 3.1 min | 459 s | 1 | 8 min |
 
-The runs add up to about 236 CPU-minutes. The model, delay and wiring benches were timed on the present circuit, and the others on the circuit before its level shifter and output stage changed. The whole circuit's runs take most of the time, and their steps are set by the switching edges rather than by a step limit (failure note Step limits and solver options on the whole circuit in doc). The delay deck holds every step to 0.5 ns over its whole run of about 52 us, and that is most of the delay, wiring and model benches' time, about 56 CPU-minutes together (the model bench's delay run took 153 s at tt). In a scratch copy of the present deck at ss_cold and 3.6 V, a 5 ns limit with a truncation tolerance of 0.5 took 19 s of CPU instead of 167 s and gave 10.60 ns of delay and 5.41 ns of turn-on, against 10.61 and 5.32 ns with the deck's steps and 10.71 and 5.41 ns with 0.25 ns steps, with Voff within 0.04% and the crowbar charges within 0.4%.
+The runs add up to about 246 CPU-minutes. The quiescent bench was timed on the present circuit, the model, delay and wiring benches on the circuit before its wake stage changed, and the others on the circuit before its level shifter and output stage changed. The whole circuit's runs take most of the time, and their steps are set by the switching edges rather than by a step limit (failure note Step limits and solver options on the whole circuit in doc). The delay deck holds every step to 0.5 ns over its whole run of about 52 us, and that is most of the delay, wiring and model benches' time, about 56 CPU-minutes together (the model bench's delay run took 153 s at tt). In a scratch copy of the present deck at ss_cold and 3.6 V, a 5 ns limit with a truncation tolerance of 0.5 took 19 s of CPU instead of 167 s and gave 10.60 ns of delay and 5.41 ns of turn-on, against 10.61 and 5.32 ns with the deck's steps and 10.71 and 5.41 ns with 0.25 ns steps, with Voff within 0.04% and the crowbar charges within 0.4%.
 
-With these times a list schedule of both configurations' runs in signoff's order, on 8 cores with 6 and 2 of them, ends after about 30 minutes on an idle machine and 33 to 38 minutes with the slowing above, plus about 1.5 minutes for `make` and the unit tests. The clean-clone figures are not measured yet.
+With these times a list schedule of both configurations' runs in signoff's order, on 8 cores with 6 and 2 of them, ends after about 30 minutes on an idle machine and 33 to 38 minutes with the slowing above, plus about 1.5 minutes for `make` and the unit tests.
+
+The clean-clone run of the Results, on a machine of 8 cores, took 107.4 minutes of wall time and 518.1 minutes of CPU time. Every simulation ran about 2.3 times slower there than in the timed runs of the table: the efficiency bench at tt, which the table gives at 1.9 min a point, took 13.0 min for its three points on the former circuit and 13.3 min on the present one, run side by side on the otherwise idle machine after the clean-clone run. In that run the startup runs took 49 to 60 minutes, the overvoltage runs 33 to 35, the efficiency and model runs 6.7 to 10.1, the quiescent run 6.5 and the delay and wiring runs 2.0 to 3.4, and the drive bench had not finished within its time-out of 60 minutes. Its time-out is now 120 minutes.
