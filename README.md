@@ -54,15 +54,15 @@ The macro's pins are those of `kanuka_rectifier`:
 
 ## Results
 
-Each row below names its source. The core (`kanuka_active_diode`) is simulated from its extracted layout, capacitance only, in every bench that uses it, so every whole-circuit row and both core configurations judge the extracted core; the other blocks are schematics with junction areas. Only model_agreement comes from the model, set against the extracted core. A limit is the specification's. The figures come from `signoff run` of both configurations in a clean clone with an empty HOME (`.ci/run`) of the commit that made the wake stage a Schmitt trigger. `signoff/active_diode.toml` gave SIGNOFF PASS. `signoff/adsr.toml` gave SIGNOFF FAIL, because its drive bench had not finished within its 60-minute time-out on a machine that ran every simulation about 2.3 times slower than the one the run-time table below was first made on; every row that it measured was met. The open items of the project's own stand in `signoff/pending`. signoff's own table words every row "met on the schematic" even where the core is extracted.
+Each row below names its source. The core (`kanuka_active_diode`) is simulated from its extracted layout, capacitance only, in every bench that uses it, so every whole-circuit row and both core configurations judge the extracted core; the other blocks are schematics with junction areas. Only model_agreement comes from the model, set against the extracted core. A limit is the specification's. The figures come from `signoff run` of both configurations in a clean clone with an empty HOME (`.ci/run`) of the commit before the one that wrote this paragraph, which changed only documents and the pending list; both configurations gave SIGNOFF PASS. The drives of `tests/cases` were searched on the circuit before its wake stage became a Schmitt trigger, whose comparators are now awake longer each cycle, and the weak drive now settles the rail 0.5 mV above the weak_rail row's lower limit; `make drives` searches them anew. The open items of the project's own stand in `signoff/pending`. signoff's own table words every row "met on the schematic" even where the core is extracted.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
 | efficiency | at least 75% | 88.6% (88.6 to 93.8%) | ff_hot, 2.5 V | extracted core | met |
 | reverse_charge | at most 2% | 3.3e-5% | ff_hot, 3.6 V | extracted core | met |
 | one_pulse | exactly 1 | 1 | every corner and point | extracted core | met |
-| weak_rail | 2.475 to 2.525 V | not measured (time-out) | tt | extracted core | open |
-| strong_rail | 3.564 to 3.636 V | not measured (time-out) | tt | extracted core | open |
+| weak_rail | 2.475 to 2.525 V | 2.4755 V | tt | extracted core | met |
+| strong_rail | 3.564 to 3.636 V | 3.576 V | tt | extracted core | met |
 | turn_off_yield | at least 0.98 of 100 samples | 1.00 | ss_cold | extracted core | met |
 | turn_off_margin (project) | mean less 3 sigma above 0 | 10.7 ns (31.4 ns mean, 6.9 ns rms, 12.0 ns least) | ss_cold | extracted core | met |
 | turn_off_nominal (project) | early without mismatch | 1 (31.4 ns of margin) | ss_cold | extracted core | met |
@@ -225,4 +225,4 @@ The runs add up to about 246 CPU-minutes. The quiescent bench was timed on the p
 
 With these times a list schedule of both configurations' runs in signoff's order, on 8 cores with 6 and 2 of them, ends after about 30 minutes on an idle machine and 33 to 38 minutes with the slowing above, plus about 1.5 minutes for `make` and the unit tests.
 
-The clean-clone run of the Results, on a machine of 8 cores, took 107.4 minutes of wall time and 518.1 minutes of CPU time. Every simulation ran about 2.3 times slower there than in the timed runs of the table: the efficiency bench at tt, which the table gives at 1.9 min a point, took 13.0 min for its three points on the former circuit and 13.3 min on the present one, run side by side on the otherwise idle machine after the clean-clone run. In that run the startup runs took 49 to 60 minutes, the overvoltage runs 33 to 35, the efficiency and model runs 6.7 to 10.1, the quiescent run 6.5 and the delay and wiring runs 2.0 to 3.4, and the drive bench had not finished within its time-out of 60 minutes. Its time-out is now 120 minutes.
+The clean-clone run of the Results, on a machine of 8 cores, took 91.2 minutes of wall time and 535.9 minutes of CPU time. Every simulation ran about 2.3 times slower there than in the timed runs of the table: the efficiency bench at tt, which the table gives at 1.9 min a point, took 13.0 min for its three points on the circuit before the wake stage changed and 13.3 min on the present one, run side by side on the otherwise idle machine. In a clean-clone run of the commit before, the startup runs took 49 to 60 minutes, the overvoltage runs 33 to 35, the efficiency and model runs 6.7 to 10.1, the quiescent run 6.5 and the delay and wiring runs 2.0 to 3.4, and the drive bench ran past its former time-out of 60 minutes. In the run of the Results it took 77 minutes, within its time-out of 120.
